@@ -1,0 +1,47 @@
+buckle-quad offset calibration by the SAR, LO at 1 GHz, RF port terminated
+.include $ROOT/cells/bq_downconverter.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/bq_sar_cosim.inc
+.options method=gear reltol=1e-4 rshunt=1e12
+.csparam threshold = {vlogic/2}
+
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vlogic}
+
+* rf port terminated by the idle generator
+rrf rf 0 50
+
+* lo generator, 0 dBm available into 100 ohm differential
+vlop losourcep 0 sin(0 0.447 1e9)
+vlon losourcen 0 sin(0 -0.447 1e9)
+rlop losourcep lop 50
+rlon losourcen lon 50
+
+* if load, 100 ohm differential
+xloadp ifp ifmid 0 rsil w=2u l=13.2u
+xloadn ifn ifmid 0 rsil w=2u l=13.2u
+
+* 20 MHz clock and reset, released at 110 ns between clock edges, 110 ns after the lo
+* is applied
+vclock clocksource 0 pulse(0 {vlogic} 0 100p 100p 24.9n 50n)
+xclock clk clocksource vlogic 0 sg13g2_buf_1
+vreset resetsource 0 pwl(0 {vlogic} 110n {vlogic} 110.1n 0)
+xreset rst resetsource vlogic 0 sg13g2_buf_1
+
+xsar clk rst cmp trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk done vlogic 0 bq_sar_cosim
+xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlogic 0 bq_downconverter
+
+.save v(ifp) v(ifn) v(clk) v(rst) v(done)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 620n 0 20p
+wrdata calibration.txt v(ifp) v(ifn) v(clk) v(rst) v(done)
+echo "lo_hz 1e9" > setup.txt
+echo "threshold $&threshold" >> setup.txt
+echo "before_periods 40" >> setup.txt
+echo "after_delay 15e-9" >> setup.txt
+echo "after_periods 40" >> setup.txt
+.endc
+.end

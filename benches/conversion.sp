@@ -1,0 +1,43 @@
+buckle-quad conversion gain, 10 GHz RF and 9.9 GHz LO into the 100 ohm IF load
+.include $ROOT/cells/bq_downconverter.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/idle_logic.inc
+.options method=gear reltol=1e-4 rshunt=1e12
+
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vlogic}
+
+* rf generator, -30 dBm available
+vrf rfsource 0 sin(0 20m 10e9)
+rrf rfsource rf 50
+
+* lo generator, 0 dBm available into 100 ohm differential
+vlop losourcep 0 sin(0 0.447 9.9e9)
+vlon losourcen 0 sin(0 -0.447 9.9e9)
+rlop losourcep lop 50
+rlon losourcen lon 50
+
+* if load, 100 ohm differential
+xloadp ifp ifmid 0 rsil w=2u l=13.2u
+xloadn ifn ifmid 0 rsil w=2u l=13.2u
+
+xlogic trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vlogic 0 idle_logic
+
+xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlogic 0 bq_downconverter
+
+.save v(ifp) v(ifn) v(rfsource) i(vdd) i(vlogic)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 40n 0 2p
+wrdata conversion.txt v(ifp) v(ifn) v(rfsource) i(vdd) i(vlogic)
+echo "rf_hz 10e9" > setup.txt
+echo "if_hz 100e6" >> setup.txt
+echo "start 20e-9" >> setup.txt
+echo "stop 40e-9" >> setup.txt
+echo "rsource 50" >> setup.txt
+echo "rload 100" >> setup.txt
+.endc
+.include $ROOT/benches/hbt_probes.inc
+.end

@@ -1,0 +1,145 @@
+package require Tcl 8.6
+source [file join [file dirname [info script]] wave.tcl]
+package provide measure 1.0
+
+namespace eval measure {}
+
+proc measure::Difference {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "waveforms of unequal length ([llength $a] and [llength $b])"
+    }
+    return [lmap x $a y $b {expr {$x - $y}}]
+}
+
+# conversion gain
+# IF power into the differential load over the power available from the RF
+# generator, whose open-circuit voltage is probed ahead of its source resistance.
+proc measure::gain_db {time ifp ifn source if_hz rf_hz start stop rsource rload} {
+    set if_diff [Difference $ifp $ifn]
+    set if_amplitude [lindex [wave::tone $time $if_diff $if_hz $start $stop] 0]
+    set rf_amplitude [lindex [wave::tone $time $source $rf_hz $start $stop] 0]
+    if {$rf_amplitude <= 0} {
+        error "no RF tone at $rf_hz Hz in the generator's waveform"
+    }
+    set if_power [expr {$if_amplitude ** 2 / (2.0 * $rload)}]
+    set available [expr {$rf_amplitude ** 2 / (8.0 * $rsource)}]
+    return [wave::db10 [expr {$if_power / $available}]]
+}
+
+# LO-to-RF isolation
+# Power available from the differential LO generator over the LO tone delivered
+# into the RF port's source resistance.
+proc measure::isolation_db {time rf lop_source lon_source lo_hz start stop rport rlo} {
+    set lo_diff [Difference $lop_source $lon_source]
+    set lo_amplitude [lindex [wave::tone $time $lo_diff $lo_hz $start $stop] 0]
+    set leak_amplitude [lindex [wave::tone $time $rf $lo_hz $start $stop] 0]
+    if {$lo_amplitude <= 0} {
+        error "no LO tone at $lo_hz Hz in the generator's waveform"
+    }
+    set available [expr {$lo_amplitude ** 2 / (8.0 * $rlo)}]
+    set leaked [expr {$leak_amplitude ** 2 / (2.0 * $rport)}]
+    if {$leaked <= 0} {
+        error "no LO tone at the RF port"
+    }
+    return [wave::db10 [expr {$available / $leaked}]]
+}
+
+# IF offset
+# Mean of ifp - ifn over whole LO periods from start, in mV. Returns the magnitude
+# and the signed value, because a limit of at most 8 mV means within 8 mV.
+proc measure::offset_mv {time ifp ifn lo_hz start periods} {
+    if {$periods < 1 || $periods != int($periods)} {
+        error "offset needs a whole number of LO periods, not $periods"
+    }
+    set stop [expr {$start + $periods / double($lo_hz)}]
+    set signed [expr {1000.0 * [wave::mean $time [Difference $ifp $ifn] $start $stop]}]
+    return [list [expr {abs($signed)}] $signed]
+}
+
+# calibration timing
+# Reset release is the falling edge of rst, done its rising edge. The count holds
+# every rising clock edge after release up to and including the one that set done.
+proc measure::cycles {time clk rst done threshold} {
+    set release [lindex [wave::crossings $time $rst $threshold fall] 0]
+    if {$release eq ""} {
+        error "reset is never released"
+    }
+    set finish ""
+    foreach t [wave::crossings $time $done $threshold rise] {
+        if {$t > $release} {
+            set finish $t
+            break
+        }
+    }
+    if {$finish eq ""} {
+        error "done never rises after reset release"
+    }
+    set count 0
+    foreach t [wave::crossings $time $clk $threshold rise] {
+        if {$t > $release && $t <= $finish} {
+            incr count
+        }
+    }
+    return [list $count $release $finish]
+}
+
+# settling after a kick
+# Time from the kick until the waveform last leaves a band of the given fraction
+# about its final value, the mean over the last stretch of the run. That stretch
+# must agree with the one before it within a tenth of the band. A waveform that
+# never leaves the band reads zero where must_move is off, and fails where it is on.
+proc measure::settle_time {time value kick band final_span {must_move 1}} {
+    set stop [lindex $time end]
+    set final [wave::mean $time $value [expr {$stop - $final_span}] $stop]
+    if {$final == 0} {
+        error "final value is zero, so no relative band can be set"
+    }
+    set before [wave::mean $time $value [expr {$stop - 2 * $final_span}] [expr {$stop - $final_span}]]
+    if {abs($before - $final) > 0.1 * $band * abs($final)} {
+        error "the waveform is still moving at the end of the run"
+    }
+    set limit [expr {abs($final) * $band}]
+    set last $kick
+    set moved 0
+    foreach t $time v $value {
+        if {$t < $kick} continue
+        if {abs($v - $final) > $limit} {
+            set last $t
+            set moved 1
+        }
+    }
+    if {!$moved && $must_move} {
+        error "the kick never moved the waveform out of the band"
+    }
+    if {$last >= $stop - $final_span} {
+        error "the waveform is still outside the band at the end of the run"
+    }
+    return [expr {$last - $kick}]
+}
+
+# reflection
+# S11 from the delta port's voltage, with a generator of open-circuit voltage 1
+# behind its matched source resistance, so S11 = 2 v(port) - 1.
+proc measure::s11_db {real imaginary} {
+    set reflection [expr {hypot(2.0 * $real - 1.0, 2.0 * $imaginary)}]
+    return [wave::db20 $reflection]
+}
+
+# DSB noise figure estimate
+# Device noise at the IF output (V^2/Hz across the load) from .noise with the quad held,
+# over the noise that a 290 K source gives through both sidebands at the conversion gain.
+proc measure::nf_dsb_db {output_density rload gain_db} {
+    if {$output_density <= 0} {
+        error "IF noise density $output_density is not positive"
+    }
+    set gain [expr {10.0 ** ($gain_db / 10.0)}]
+    set source [expr {2.0 * $gain * 1.380649e-23 * 290.0}]
+    return [wave::db10 [expr {1.0 + $output_density / $rload / $source}]]
+}
+
+proc measure::report {name value} {
+    if {![wave::number $value]} {
+        error "figure $name is not a number: $value"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
