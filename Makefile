@@ -13,7 +13,7 @@ all: generated sar
 generated: $(GENERATED)
 
 cells/bq_coupler.spice: tools/bq_coupler_gen.tcl
-	$(TCLSH) tools/bq_coupler_gen.tcl -output $@
+	$(TCLSH) tools/bq_coupler_gen.tcl -absorbed-ff 120 -output $@
 
 benches/hbt_probes.inc: tools/hbt_probes.tcl $(filter-out cells/bq_coupler.spice,$(wildcard cells/*.spice))
 	$(TCLSH) tools/hbt_probes.tcl -top bq_downconverter -instance xdut -cells cells -output $@
@@ -35,8 +35,8 @@ pending:
 	@cat signoff/pending
 
 check: test sar
-	@$(MAKE) --no-print-directory pending
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # review runs at the corners that bind, outside CI
 blocks: generated sar

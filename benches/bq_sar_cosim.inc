@@ -1,5 +1,3 @@
-* bq_sar_cosim
-
 .subckt bq_sar_cosim clk rst cmp trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk done vlogic gnd
 
 * input buffers, the real load on clk, rst and cmp

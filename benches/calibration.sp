@@ -36,7 +36,13 @@ xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlog
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 620n 0 20p
+* run to done, then for the settling and measuring window
+stop when v(done) > $&threshold
+tran 10p 1u 0 1n
+let finish = time[length(time) - 1] + 60e-9
+delete all
+stop when time > $&finish
+resume
 wrdata calibration.txt v(ifp) v(ifn) v(clk) v(rst) v(done)
 echo "lo_hz 1e9" > setup.txt
 echo "threshold $&threshold" >> setup.txt

@@ -42,8 +42,16 @@ xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlog
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let stop = release + 600e-9
-tran 10p $&stop uic
+* run to reset release, then to done, then for the settling and measuring window
+stop when time > $&release
+tran 10p 4u 0 1n uic
+delete all
+stop when v(done) > $&threshold
+resume
+let finish = time[length(time) - 1] + 60e-9
+delete all
+stop when time > $&finish
+resume
 wrdata chain.txt v(ifp) v(ifn) v(clk) v(rst) v(done) v(rfsource)
 echo "rf_hz 10e9" > setup.txt
 echo "if_hz 100e6" >> setup.txt

@@ -17,8 +17,8 @@ vsensep capp inp 0
 vsensen capn inn 0
 
 * stand-in bias
-* cbb and locm follow the headroom table of the plan through temperature,
-* so each corner gets exactly its tabled value.
+* cbb and locm follow the first-cut headroom values through temperature,
+* so each corner gets exactly its own value.
 bref 0 nbias i = 50u * (temper + 273.15) / 300.15
 xmref nbias nbias 0 0 sg13_hv_nmos w=4u l=1u ng=1
 bcbb cbb 0 v = temper < 27 ? 1.13 + (27 - temper) * 0.09 / 67 : 1.13 - (temper - 27) * 0.06 / 58

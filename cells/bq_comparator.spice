@@ -1,5 +1,3 @@
-* bq_comparator
-
 .subckt bq_comparator ifp ifn clk clkb cmp vdd vlogic gnd
 
 * only clkb is used: the pmos tail and the nmos resets both want it, and clk stays in the port list for the shifter pair

@@ -13,7 +13,7 @@ xren2 emitn2 inn gnd rsil w=2u l=10.2u
 xccbb cbb gnd cap_cmim w=26u l=26u ; 1 pF, rf ground at the bases
 
 * tail sinks
-* at the plan's cbb the sinks sit near 0.27 V, below their 0.37 V saturation
+* at the cbb the bias gives, the sinks sit near 0.27 V, below their 0.37 V saturation
 * voltage, so they are 24x the reference rather than 20x to reach 1 mA. in
 * triode each loads its emitter node with about 280 ohm and 80 fF.
 xmsinkp inp nbias gnd gnd sg13_hv_nmos w=96u l=1u ng=8 ; 1 mA at 0.27 V drain

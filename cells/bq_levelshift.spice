@@ -1,5 +1,3 @@
-* bq_levelshift
-
 .subckt bq_levelshift in out outb vdd vlogic gnd
 
 * input inverter on the logic rail

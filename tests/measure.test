@@ -180,6 +180,16 @@ test cycles-edge {the falling edges of the clock do not count} -body {
     list [lindex [measure::cycles $time $clk $rst $done 0.6] 0] [lindex [measure::cycles $time $inverted $rst $done 0.6] 0]
 } -result {6 7}
 
+test cycles-power-up-glitch {a reset glitch while the rails come up is not the release} -body {
+    lassign [calibration_waves 451e-9] time clk rst done
+    # rst and done start above the threshold and dip, as standard cells do from an
+    # all-zero start
+    set rst [lmap t $time v $rst {expr {$t < 0.5e-9 ? 0.8 : ($t < 1e-9 ? 0.0 : $v)}}]
+    set done [lmap t $time v $done {expr {$t < 0.5e-9 ? 0.0 : ($t < 1e-9 ? 0.7 : $v)}}]
+    lassign [measure::cycles $time $clk $rst $done 0.6] count release
+    list $count [near $release 120e-9 0.2e-9]
+} -result {7 1}
+
 test cycles-never-done {a calibration that never ends fails} -body {
     lassign [calibration_waves 2e-6] time clk rst done
     measure::cycles $time $clk $rst $done 0.6

@@ -57,10 +57,11 @@ proc measure::offset_mv {time ifp ifn lo_hz start periods} {
 }
 
 # calibration timing
-# Reset release is the falling edge of rst, done its rising edge. The count holds
-# every rising clock edge after release up to and including the one that set done.
+# Reset release is the last falling edge of rst, so a glitch while the rails come up
+# is passed over, and done is its first rising edge after that. The count holds every
+# rising clock edge after release up to and including the one that set done.
 proc measure::cycles {time clk rst done threshold} {
-    set release [lindex [wave::crossings $time $rst $threshold fall] 0]
+    set release [lindex [wave::crossings $time $rst $threshold fall] end]
     if {$release eq ""} {
         error "reset is never released"
     }
