@@ -98,8 +98,10 @@ marked pending has no covering run yet, and its row stands in ``signoff/pending`
      - ``offset-negative`` in ``tests/measure.test`` (a -20 mV input reads 20), and the
        goal on calibration.offset_signed_mv.
    * - R13
-     - Nothing said when reset may be released. A reset released while vdd ramps or the
-       PTAT loop moves leaves a code judged on a moving IF.
+     - Nothing said when reset may be released. A reset released while vdd ramps leaves
+       a code judged on a moving IF. A run at slow_cold that released reset halfway up
+       a 1 us ramp of vdd left 11.3 mV at the IF once vdd had settled, against 0.34 mV
+       with the release at the minimum below (``chain`` at slow_cold, both outside CI).
      - serious
      - The port description requires reset held for 1 us after vdd reaches its final
        value and 100 ns after the LO is applied, and the chain releases it exactly then.

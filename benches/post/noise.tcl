@@ -8,6 +8,8 @@ dict with setup {}
 set gain [measure::gain_db [wave::column $run time] [wave::column $run v(ifp)] [wave::column $run v(ifn)] \
     [wave::column $run v(rfsource)] $if_hz $rf_hz $start $stop $rsource $rload]
 measure::report noise_gain_db $gain
+# ngspice has no periodic noise analysis, so this figure is an estimate
+puts "nf_dsb_db is an estimate from .noise with the quad held in one state"
 measure::report nf_dsb_db [measure::nf_dsb_db $if_noise_v2 $rload $gain]
 
 # an rsil of about 50 ohm into a noiseless 50 ohm gives a quarter of its 4kTR
