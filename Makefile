@@ -24,7 +24,8 @@ $(SAR_IMAGE): rtl/bq_sar.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
 
-test: generated
+# the committed generated files are tested as they are, so a stale one fails
+test:
 	$(TCLSH) tests/all.tcl
 
 signoff: generated sar

@@ -22,7 +22,8 @@ marked pending has no covering run yet, and its row stands in ``signoff/pending`
      - serious
      - The chain calibrates at a 1 GHz LO and switches the generator to 9.9 GHz once
        ``done`` is set.
-     - ``chain`` run time at slow_cold, read from its run log in the whole run.
+     - ``chain`` run time at slow_cold, printed by the ``chain`` testbench as
+       run_minutes in the whole run.
    * - R2
      - The SAR flow, at the first estimate, could not finish inside a bench's 30-minute
        limit.
@@ -94,9 +95,9 @@ marked pending has no covering run yet, and its row stands in ``signoff/pending`
      - serious
      - calibration.offset_mv is the magnitude of the mean of ``ifp`` - ``ifn`` over
        whole LO periods. The signed figure is printed beside it and bound on both
-       sides by a goal of the configuration.
+       sides by the row offset_signed of the configuration.
      - ``offset-negative`` in ``tests/measure.test`` (a -20 mV input reads 20), and the
-       goal on calibration.offset_signed_mv.
+       row offset_signed.
    * - R13
      - Nothing said when reset may be released. A reset released while vdd ramps leaves
        a code judged on a moving IF. A run at slow_cold that released reset halfway up
@@ -106,4 +107,4 @@ marked pending has no covering run yet, and its row stands in ``signoff/pending`
      - The port description requires reset held for 1 us after vdd reaches its final
        value and 100 ns after the LO is applied, and the chain releases it exactly then.
      - ``chain``, which ramps vdd over 1 us and releases reset at the minimum time, with
-       goals on chain.offset_mv and chain.cycles.
+       the rows chain_offset and chain_cycles of the configuration.

@@ -32,11 +32,7 @@ proc near {value expected tolerance} {
 }
 
 proc write_file {name text} {
-    set path [file join [temporaryDirectory] $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    makeFile $text $name
 }
 
 configure -tmpdir [file join $root build tests]

@@ -46,8 +46,7 @@ test probes-unknown-option {an unknown option fails} -body {
 } -returnCodes error -match glob -result {*unknown option -depth*}
 
 test probes-wrong-count {an instance with the wrong number of nodes fails} -setup {
-    set folder [file join [temporaryDirectory] bad_cells]
-    file mkdir $folder
+    set folder [makeDirectory bad_cells]
     file copy -force [file join $cases pair.spice] $folder
     set channel [open [file join $folder top.spice] w]
     puts $channel ".subckt top a b gnd\nxleft a b gnd pair\n.ends top"
@@ -56,4 +55,5 @@ test probes-wrong-count {an instance with the wrong number of nodes fails} -setu
     generate -top top -cells $folder
 } -returnCodes error -match glob -result {*gives 3 nodes to pair, which has 4 ports*}
 
+file delete [file join [temporaryDirectory] probes.inc]
 cleanupTests

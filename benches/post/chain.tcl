@@ -21,3 +21,7 @@ lassign [measure::offset_mv $time [wave::column $run v(ifp)] [wave::column $run 
     $lo_hz $start [expr {round($span * $lo_hz)}]] offset signed
 measure::report offset_mv $offset
 measure::report offset_signed_mv $signed
+
+# wall time of the simulation, from the deck's start to the waveform's write
+set seconds [expr {[file mtime [file join $folder chain.txt]] - [file mtime [file join $folder run.sp]]}]
+measure::report run_minutes [expr {$seconds / 60.0}]
