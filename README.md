@@ -20,7 +20,45 @@ by a StrongARM comparator that senses the IF outputs through an RC low-pass.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the whole `signoff run signoff/buckle_quad.toml` that `.ci/run` made on a
+clean clone on 2026-12-23, which ended in `SIGNOFF OPEN`. Every figure comes from the
+schematic with estimated wire loads, since no block is drawn yet. The whole `.ci/run`
+took 12 min 21 s of wall time on 8 cores (79 core-minutes), against a target of 30
+minutes. Mismatch rows use fixed seeds.
+
+| row | limit | worst figure | where | from | status |
+|---|---|---|---|---|---|
+| gain | at least 6 dB | 8.49 dB | slow_cold | schematic | met |
+| s11 | at most -9 dB, 8 to 12 GHz | -12.36 dB (at 12 GHz) | slow_cold | schematic | met |
+| lo_isolation | at least 30 dB | 95.2 dB | slow_cold, LO at 12 GHz, sample 1 | schematic | met |
+| supply_current | at most 16 mA | 10.24 mA | typical | schematic | met |
+| vce_max | at most 1.5 V | 1.218 V | slow_cold | schematic | met |
+| offset | at most 8 mV | 2.43 mV | fast_hot, sample 1 | schematic | met |
+| calibration_cycles | at most 10 | 7 | every corner and sample | schematic | met |
+| offset_before_trim | reported | 0.03 to 4.89 mV | 18 samples | schematic | reported |
+| function_typical | at least 6 dB | 9.50 dB | typical | schematic | met |
+| function | at least 6 dB | 8.51 dB | slow_cold | schematic | met |
+| startup | at least 0.5 mA | 0.862 mA | slow_cold, 1 us ramp | schematic | met |
+| bias_stability | at most 1000 ns | 113 ns | slow_cold | schematic | met |
+| iip3 | at least -8 dBm | not measured | | model | pending (model not built) |
+| model_agreement | at most 0.5 dB | not measured | | model | pending (model not built) |
+| sar_bench, sar_reset | 0 failures, 0 unknown outputs | not measured | | logic | pending (SAR bench not built) |
+| sar_setup_slack, sar_hold_slack, sar_violations | at least 0 ns, 0 violations | not measured | | logic | pending (SAR flow not built) |
+| nf_dsb (stretch) | at most 14 dB | 8.01 dB, an estimate from .noise with the LO frozen | fast_hot | schematic | met |
+| iip3_stretch (stretch) | at least -4 dBm | not measured | | model | pending (model not built) |
+
+The configuration adds three rows of its own for cases found in review.
+
+| row | limit | worst figure | where | from | status |
+|---|---|---|---|---|---|
+| offset_signed | -8 to 8 mV | -1.50 to 2.43 mV | fast_hot | schematic | met |
+| chain_offset | at most 8 mV | 0.62 mV | fast_hot | schematic | met |
+| chain_cycles | at most 10 | 7 | every corner | schematic | met |
+
+The one planted fault (`tests/faults/coupling_cap_digit.patch`) was caught by the s11
+row, at -1.55 dB worst. The layout, the model, the SAR's own bench and flow, the other
+planted faults, the two-tone record and the datasheet are not built yet and stand in
+`signoff/pending`.
 
 ## Ports of bq_downconverter
 
