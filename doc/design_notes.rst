@@ -105,3 +105,12 @@ The first tone measurement integrated the piecewise-linear waveform exactly. At 
 samples a period that reads 0.13% low, because linear interpolation of a sampled sine
 loses part of its fundamental. The trapezoidal rule on v(t) exp(-j w t) has no such
 bias and reads 0.25 V within 1e-4 on an uneven grid.
+
+Follower gain below its budget at slow_cold
+-------------------------------------------
+
+``follower_drive`` at slow_cold gives a buffer gain of 0.734 against the 0.78 budgeted,
+and 0.773 at typical. The rsil IF load is 44.9 ohm a side at that corner, and the PTAT
+follower current is 3.2 mA a side instead of 4 mA. More sink current or more units
+gained little (0.758 at 5 mA a side, nothing from eight units), so the cell was left as
+it is. The conversion gain is still 8.49 dB at slow_cold (``conversion``).
