@@ -22,13 +22,15 @@ xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlog
 * 10 uA for 20 ns drawn from the mirror gate of the ptat loop at 200 ns
 ikick xdut.xbias.mirror 0 pulse(0 10u 200n 1n 1n 20n 1)
 
-.save @n.xdut.xcore.xmsinkp.nsg13_hv_nmos[ids]
+* the tail is read as the emitter currents of the two cb units, which keep their names
+* in the extracted core
+.save @q.xdut.xcore.xqinp1.qnpn13g2[ie] @q.xdut.xcore.xqinp2.qnpn13g2[ie]
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 3u 0 2n
-let tail = @n.xdut.xcore.xmsinkp.nsg13_hv_nmos[ids]
+let tail = -(@q.xdut.xcore.xqinp1.qnpn13g2[ie] + @q.xdut.xcore.xqinp2.qnpn13g2[ie])
 wrdata kick.txt tail
 echo "kick 200e-9" > setup.txt
 echo "band 0.01" >> setup.txt

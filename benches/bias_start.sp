@@ -16,12 +16,12 @@ xcopy ref_drain nbias 0 0 sg13_hv_nmos w=4u l=1u ng=1
 
 * input pair stand-in
 vtailp tail_p tail_p_sink 0
-xtailp tail_p_sink nbias 0 0 sg13_hv_nmos w=96u l=1u ng=8
-xdegenp tail_p emitter_p 0 rsil w=4u l=8.5u
+xtailp tail_p_sink nbias 0 0 sg13_hv_nmos w=86u l=1u ng=8
+xdegenp tail_p emitter_p 0 rsil w=4u l=9.4u
 xcbp1 quad_p cbb emitter_p 0 npn13G2 Nx=1
 xcbp2 quad_p cbb emitter_p 0 npn13G2 Nx=1
-xtailn tail_n nbias 0 0 sg13_hv_nmos w=96u l=1u ng=8
-xdegenn tail_n emitter_n 0 rsil w=4u l=8.5u
+xtailn tail_n nbias 0 0 sg13_hv_nmos w=86u l=1u ng=8
+xdegenn tail_n emitter_n 0 rsil w=4u l=9.4u
 xcbn1 quad_n cbb emitter_n 0 npn13G2 Nx=1
 xcbn2 quad_n cbb emitter_n 0 npn13G2 Nx=1
 

@@ -26,12 +26,17 @@ xlogic trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vlogic 0 idle_logic
 xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlogic 0 bq_downconverter
 
 .save v(ifp) v(ifn) v(rfsource) i(vdd) i(vlogic)
+* lo common-mode source, which stays schematic and keeps its device name
+.save @n.xdut.xbias.xmp5.nsg13_hv_pmos[vds] @n.xdut.xbias.xmp5.nsg13_hv_pmos[vdss]
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 40n 0 2p
 wrdata conversion.txt v(ifp) v(ifn) v(rfsource) i(vdd) i(vlogic)
+let locm_margin = abs(@n.xdut.xbias.xmp5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmp5.nsg13_hv_pmos[vdss])
+let locm_source_margin_v = vecmin(locm_margin)
+echo "locm_source_margin_v = $&locm_source_margin_v"
 echo "rf_hz 10e9" > setup.txt
 echo "if_hz 100e6" >> setup.txt
 echo "start 20e-9" >> setup.txt

@@ -1,6 +1,7 @@
 core block, coupler and core with the quad held in one state
 
 vdd vdd 0 {vdd}
+xbias nbias cbb locm vdd 0 bq_bias
 
 * rf source and coupler
 vrf source 0 dc 0 ac 1
@@ -16,19 +17,11 @@ cplaten p4 0 10f
 vsensep capp inp 0
 vsensen capn inn 0
 
-* stand-in bias
-* cbb and locm follow the first-cut headroom values through temperature,
-* so each corner gets exactly its own value.
-bref 0 nbias i = 50u * (temper + 273.15) / 300.15
-xmref nbias nbias 0 0 sg13_hv_nmos w=4u l=1u ng=1
-bcbb cbb 0 v = temper < 27 ? 1.13 + (27 - temper) * 0.09 / 67 : 1.13 - (temper - 27) * 0.06 / 58
-blocm locm 0 v = temper < 27 ? 1.96 + (27 - temper) * 0.19 / 67 : 1.96 - (temper - 27) * 0.12 / 58
-
-* lo held, lobp on
-blop lop 0 v = v(locm) + 0.3
-blon lon 0 v = v(locm) - 0.3
-rlop lop lobp 50
-rlon lon lobn 50
+* lo held, lobp on, in the norton form of 0.3 V behind 50 ohm
+iholdp locm lobp dc 6m
+iholdn lobn locm dc 6m
+rholdp lobp locm 50
+rholdn lobn locm 50
 
 * follower input estimate
 cloadp loadp 0 50f
@@ -37,16 +30,24 @@ cloadn loadn 0 50f
 * code 100000
 xcore inp inn cbb lobp lobn loadp loadn nbias 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 bq_core
 
+.options method=gear reltol=1e-4 rshunt=1e12
+
+* absolute temperature for the thermal voltage
+babsolute absolute 0 v = temper + 273.15
+
 .control
+set num_threads=1
 op
-let tail_p_ma = @n.xcore.xmsinkp.nsg13_hv_nmos[ids] * 1e3
-let tail_n_ma = @n.xcore.xmsinkn.nsg13_hv_nmos[ids] * 1e3
+let tail_p_ma = -1000 * (@q.xcore.xqinp1.qnpn13g2[ie] + @q.xcore.xqinp2.qnpn13g2[ie])
+let tail_n_ma = -1000 * (@q.xcore.xqinn1.qnpn13g2[ie] + @q.xcore.xqinn2.qnpn13g2[ie])
 echo "tail_p_ma = $&tail_p_ma"
 echo "tail_n_ma = $&tail_n_ma"
 
-let on = @q.xcore.xqpp1.qnpn13g2[ic] + @q.xcore.xqpp2.qnpn13g2[ic] + @q.xcore.xqnp1.qnpn13g2[ic] + @q.xcore.xqnp2.qnpn13g2[ic]
-let off = @q.xcore.xqpn1.qnpn13g2[ic] + @q.xcore.xqpn2.qnpn13g2[ic] + @q.xcore.xqnn1.qnpn13g2[ic] + @q.xcore.xqnn2.qnpn13g2[ic]
-let quad_ratio = abs(on / off)
+* the quad units lose their names in the extracted core, so the held state is read as the
+* off units' vbe and the on to off ratio that their vbe difference gives
+let quad_off_vbe_v = max(v(lobn) - v(xcore.quadp), v(lobn) - v(xcore.quadn))
+let quad_ratio = exp((v(lobp) - v(lobn)) / (1.380649e-23 * v(absolute) / 1.602177e-19))
+echo "quad_off_vbe_v = $&quad_off_vbe_v"
 echo "quad_ratio = $&quad_ratio"
 
 let vce = vector(6)

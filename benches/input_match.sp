@@ -30,14 +30,19 @@ xlogic trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vlogic 0 idle_logic
 
 xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlogic 0 bq_downconverter
 
+* absolute temperature for the thermal voltage
+babsolute absolute 0 v = temper + 273.15
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let quad_on = @q.xdut.xcore.xqpp1.qnpn13g2[ic] + @q.xdut.xcore.xqpp2.qnpn13g2[ic] + @q.xdut.xcore.xqnp1.qnpn13g2[ic] + @q.xdut.xcore.xqnp2.qnpn13g2[ic]
-let quad_off = @q.xdut.xcore.xqpn1.qnpn13g2[ic] + @q.xdut.xcore.xqpn2.qnpn13g2[ic] + @q.xdut.xcore.xqnn1.qnpn13g2[ic] + @q.xdut.xcore.xqnn2.qnpn13g2[ic]
-let quad_ratio = quad_on / quad_off
+* the quad units lose their names in the extracted core, so the held state is read as the
+* off units' vbe and the on to off ratio that their vbe difference gives
+let quad_off_vbe_v = max(v(xdut.lobn) - v(xdut.xcore.quadp), v(xdut.lobn) - v(xdut.xcore.quadn))
+let quad_ratio = exp((v(xdut.lobp) - v(xdut.lobn)) / (1.380649e-23 * v(absolute) / 1.602177e-19))
+echo "quad_off_vbe_v = $&quad_off_vbe_v"
 echo "quad_ratio = $&quad_ratio"
 ac lin 41 8e9 12e9
 wrdata match.txt v(rf)

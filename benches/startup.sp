@@ -21,7 +21,10 @@ xloadn ifn ifmid 0 rsil w=2u l=13.2u
 xlogic trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vlogic 0 idle_logic
 xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlogic 0 bq_downconverter
 
-.save @n.xdut.xcore.xmsinkp.nsg13_hv_nmos[ids] @n.xdut.xcore.xmsinkn.nsg13_hv_nmos[ids]
+* each tail is read as the emitter currents of its two cb units, because the units keep
+* their names in the extracted core and the sinks do not
+.save @q.xdut.xcore.xqinp1.qnpn13g2[ie] @q.xdut.xcore.xqinp2.qnpn13g2[ie]
+.save @q.xdut.xcore.xqinn1.qnpn13g2[ie] @q.xdut.xcore.xqinn2.qnpn13g2[ie]
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,8 +32,8 @@ set wr_vecnames
 let stop = ramp + 5e-6
 let step = stop / 4000
 tran 1n $&stop 0 $&step uic
-let tailp = @n.xdut.xcore.xmsinkp.nsg13_hv_nmos[ids]
-let tailn = @n.xdut.xcore.xmsinkn.nsg13_hv_nmos[ids]
+let tailp = -(@q.xdut.xcore.xqinp1.qnpn13g2[ie] + @q.xdut.xcore.xqinp2.qnpn13g2[ie])
+let tailn = -(@q.xdut.xcore.xqinn1.qnpn13g2[ie] + @q.xdut.xcore.xqinn2.qnpn13g2[ie])
 let last = length(tailp) - 1
 let tail = 1000 * tailp[last]
 if tailn[last] < tailp[last]

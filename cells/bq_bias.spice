@@ -3,8 +3,8 @@
 * ptat core
 * mn1 and mn2 hold both hbt collectors near one vbe. a collector left at the
 * mirror gate would see about 1.9 V vce at fast_hot.
-xmp1 cascode mirror vdd vdd sg13_hv_pmos w=20u l=2u ng=2 ; long l for mirror match
-xmp2 mirror mirror vdd vdd sg13_hv_pmos w=20u l=2u ng=2 ; same as mp1
+xmp1 cascode mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; long l for match, wide for the locm source headroom
+xmp2 mirror mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; same as mp1
 xmn1 cascode cascode base gnd sg13_hv_nmos w=20u l=1u ng=2 ; low vgs, mp1 headroom at slow_cold
 xmn2 mirror cascode collector gnd sg13_hv_nmos w=20u l=1u ng=2 ; matches mn1
 xq1 base base gnd gnd npn13G2 Nx=1 ; 1 unit
@@ -26,17 +26,27 @@ xmsn startup nbias gnd gnd sg13_hv_nmos w=2u l=1u ng=1 ; overrides the pull-up
 xmsk mirror startup gnd gnd sg13_hv_nmos w=1u l=1u ng=1 ; kick, limited by mp2
 
 * nbias reference
-xmp3 nbias mirror vdd vdd sg13_hv_pmos w=20u l=2u ng=2 ; 1:1 with the core
+xmp3 nbias mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; 1:1 with the core
 xmnref nbias nbias gnd gnd sg13_hv_nmos w=4u l=1u ng=1 ; reference for every sink
 
-* cbb and locm replica
-* cbb comes from a vbe multiplier, not a diode over a resistor. a ptat drop
-* under the diode cancels the vbe slope that cbb has to follow.
-xmp4 locm mirror vdd vdd sg13_hv_pmos w=100u l=2u ng=10 ; 250 uA, 0.28 V headroom at slow_cold
-xqb locm locm cbb gnd npn13G2 Nx=1 ; quad vbe above cbb
-xqa cbb tap gnd gnd npn13G2 Nx=1 ; shunt, vce 1.22 V at slow_cold
-xrtop cbb tap gnd rsil w=0.5u l=280u ; sets cbb = 1.42 vbe
-xrbot tap gnd gnd rsil w=0.5u l=669u ; 9.4 kohm, about 90 uA divider
+* cb base replica
+* a vbe multiplier over a ptat drop holds cbb near 1.41 V, so the emitter nodes sit
+* at a constant plus a ptat part and rise with the sinks' saturation voltage
+xmp4 cbb mirror vdd vdd sg13_hv_pmos w=160u l=2u ng=16 ; 100 uA, 2x the core
+xqa cbb tapc emitc gnd npn13G2 Nx=1 ; multiplier of 1.27
+xrtopc cbb tapc gnd rppd w=0.5u l=20.25u ; 0.27 of rbotc
+xrbotc tapc emitc gnd rppd w=0.5u l=75u ; about 20 uA of divider current
+xrpc emitc gnd gnd rsil w=1u l=630u ; 0.42 V ptat drop, tracks xrptat
+
+* lo common-mode replica
+* a multiplier of 1.84 over a ptat drop holds locm near 2.0 V at every corner. the
+* diode in its collector keeps the multiplier's own vce near 0.75 V.
+xmp5 locm mirror vdd vdd sg13_hv_pmos w=160u l=2u ng=16 ; 100 uA, 2x the core
+xqd locm locm collectl gnd npn13G2 Nx=1 ; takes one vbe off xqb
+xqb collectl tapl emitl gnd npn13G2 Nx=1 ; multiplier of 1.84
+xrtopl locm tapl gnd rppd w=0.5u l=63u ; 0.84 of rbotl
+xrbotl tapl emitl gnd rppd w=0.5u l=75u
+xrpl emitl gnd gnd rsil w=1u l=851u ; 0.56 V ptat drop
 
 * decoupling
 xcnbias nbias gnd cap_cmim w=30u l=30u ; 1.35 pF

@@ -6,20 +6,15 @@ xqinp1 quadp cbb emitp1 gnd npn13G2 Nx=1 ; 2 units a side, 0.5 mA each
 xqinp2 quadp cbb emitp2 gnd npn13G2 Nx=1
 xqinn1 quadn cbb emitn1 gnd npn13G2 Nx=1
 xqinn2 quadn cbb emitn2 gnd npn13G2 Nx=1
-xrep1 emitp1 inp gnd rsil w=2u l=10.2u ; 40 ohm a unit, 20 ohm a side
-xrep2 emitp2 inp gnd rsil w=2u l=10.2u
-xren1 emitn1 inn gnd rsil w=2u l=10.2u
-xren2 emitn2 inn gnd rsil w=2u l=10.2u
+xrep1 emitp1 inp gnd rsil w=2u l=9.4u ; 37 ohm a unit, rin 55 to 60 ohm extracted
+xrep2 emitp2 inp gnd rsil w=2u l=9.4u
+xren1 emitn1 inn gnd rsil w=2u l=9.4u
+xren2 emitn2 inn gnd rsil w=2u l=9.4u
 xccbb cbb gnd cap_cmim w=26u l=26u ; 1 pF, rf ground at the bases
 
 * tail sinks
-* at the cbb the bias gives, the sinks sit near 0.27 V, below their 0.37 V saturation
-* voltage, so they are 24x the reference rather than 20x to reach 1 mA. in
-* triode each loads its emitter node with about 280 ohm and 80 fF.
-xmsinkp inp nbias gnd gnd sg13_hv_nmos w=96u l=1u ng=8 ; 1 mA at 0.27 V drain
-xmsinkn inn nbias gnd gnd sg13_hv_nmos w=96u l=1u ng=8
-cwirep inp gnd 10f ; wire estimate
-cwiren inn gnd 10f ; wire estimate
+xmsinkp inp nbias gnd gnd sg13_hv_nmos w=86u l=1u ng=8 ; 21.5x, 20x the reference once its drain sits 0.6 V lower
+xmsinkn inn nbias gnd gnd sg13_hv_nmos w=86u l=1u ng=8
 
 * switching quad
 xqpp1 loadp lobp quadp gnd npn13G2 Nx=1 ; 2 units a device, under 0.6 mA each
@@ -30,8 +25,6 @@ xqnp1 loadn lobp quadn gnd npn13G2 Nx=1
 xqnp2 loadn lobp quadn gnd npn13G2 Nx=1
 xqnn1 loadp lobn quadn gnd npn13G2 Nx=1
 xqnn2 loadp lobn quadn gnd npn13G2 Nx=1
-cwirequadp quadp gnd 5f ; wire estimate
-cwirequadn quadn gnd 5f ; wire estimate
 
 * loads
 xrlp1 vdd loadp1 gnd rsil w=2u l=31u ; 4 x 112 ohm, interdigitated

@@ -14,11 +14,15 @@ measure::report gain_db $gain
 set supply [lmap a [wave::column $run i(vdd)] b [wave::column $run i(vlogic)] {expr {-1000.0 * ($a + $b)}}]
 measure::report supply_ma [wave::mean $time $supply $start $stop]
 
-# highest collector-emitter voltage of any unit
+# highest collector-emitter voltage of any unit, in operation and at the operating point
 set hbt [wave::read [file join $folder hbt.txt]]
 set peaks {}
+set initial {}
 foreach name [dict keys [dict get $hbt column]] {
     if {$name eq "time"} continue
-    lappend peaks [lindex [wave::worst [wave::column $hbt $name] max] 0]
+    set vce [wave::column $hbt $name]
+    lappend peaks [lindex [wave::worst $vce max] 0]
+    lappend initial [lindex $vce 0]
 }
 measure::report vce_max_v [lindex [wave::worst $peaks max] 0]
+measure::report vce_dc_max_v [lindex [wave::worst $initial max] 0]
