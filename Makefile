@@ -1,11 +1,13 @@
 CONFIG := signoff/buckle_quad.toml
+CONFIGS := signoff/bq_core.toml $(CONFIG)
 TCLSH ?= tclsh
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
 
 GENERATED := cells/bq_coupler.spice benches/hbt_probes.inc
 SAR_IMAGE := build/sar/bq_sar.vvp
 
-.PHONY: all generated sar test signoff pending check blocks clean
+.PHONY: all generated sar test signoff pending check blocks crossings clean
 
 all: generated sar
 	signoff sim $(CONFIG) chain --corner typical
@@ -28,22 +30,53 @@ $(SAR_IMAGE): rtl/bq_sar.sv
 test:
 	$(TCLSH) tests/all.tcl
 
-signoff: generated sar
-	signoff run $(CONFIG)
+signoff: generated sar layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test sar
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+check: test sar layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # review runs at the corners that bind, outside CI
-blocks: generated sar
+blocks: generated sar layout
 	signoff sim $(CONFIG) follower_drive --corner slow_cold
 	signoff sim $(CONFIG) comparator_cm --corner slow_cold
 	signoff sim $(CONFIG) core_block --corner fast_hot
+
+# each block's shortest bench at the crossings that the ranges allow, outside CI: slow
+# and cold at the high supply, fast and hot at the low supplies, and the passives
+# against the transistors, which signoff sim cannot set and plain decks carry
+CROSSING_ANALOG := core_block bias_start follower_drive
+CROSSING_MIXED := sink_margin levelshift_edge comparator_cm input_match conversion
+CROSSING_OUT := build/crossing
+CROSSING_CORE := bq_core=build/extracted/bq_core.spice
+
+crossings: generated sar layout
+	mkdir -p $(CROSSING_OUT)
+	signoff extract signoff/bq_core.toml bq_core
+	@status=0; for bench in $(CROSSING_ANALOG) $(CROSSING_MIXED); do \
+	    logic=""; case " $(CROSSING_MIXED) " in *" $$bench "*) logic="--at vlogic=1.14";; esac; \
+	    post=""; [ -f benches/post/$$bench.tcl ] && post="-post benches/post/$$bench.tcl"; \
+	    signoff sim $(CONFIG) $$bench --corner slow_cold --at vdd=2.625 --out $(CROSSING_OUT)/$$bench.slow_cold_high || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner fast_hot --at vdd=2.375 $$logic --out $(CROSSING_OUT)/$$bench.fast_hot_low || exit 1; \
+	    echo "$$bench ss_bcs:"; $(TCLSH) tools/crossing.tcl -mos ss -passives bcs -temp -40 -vdd 2.375 -vlogic 1.14 \
+	        -bench benches/$$bench.sp -netlist $(CROSSING_CORE) $$post -out $(CROSSING_OUT)/$$bench.ss_bcs || exit 1; \
+	    echo "$$bench ff_wcs:"; $(TCLSH) tools/crossing.tcl -mos ff -passives wcs -temp 85 -vdd 2.625 -vlogic 1.26 \
+	        -bench benches/$$bench.sp -netlist $(CROSSING_CORE) $$post -out $(CROSSING_OUT)/$$bench.ff_wcs || exit 1; \
+	done > $(CROSSING_OUT)/results.txt 2>&1 || status=1; \
+	cat $(CROSSING_OUT)/results.txt; exit $$status
+
+# the drawn core, from the kit's device generators and its npn13G2 cell
+.PHONY: layout layout_png
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bq_core.tcl
+
+layout_png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/bq_core.gds doc/bq_core_layout.png
 
 clean:
 	rm -rf build
