@@ -2,7 +2,9 @@ buckle-quad whole chain: supply ramp, reset, calibration at a 1 GHz LO, then 10 
 .include $ROOT/cells/bq_downconverter.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/bq_sar_cosim.inc
-.options method=gear reltol=1e-4 rshunt=1e12
+* reltol 3e-4 reads the gain within 0.02 dB of 1e-4 in two thirds of the time, and
+* klu takes a tenth off each time point
+.options method=gear reltol=3e-4 rshunt=1e12 klu
 
 * reset is released exactly at the earliest time the port description allows:
 * 1 us after vdd has reached its final value and 100 ns after the lo is applied
@@ -28,8 +30,9 @@ rlon losourcen lon 50
 xloadp ifp ifmid 0 rsil w=2u l=13.2u
 xloadn ifn ifmid 0 rsil w=2u l=13.2u
 
-* 20 MHz clock and reset
-vclock clocksource 0 pulse(0 {vlogic} 0 100p 100p 24.9n 50n)
+* 20 MHz clock and reset, the clock starting with the lo
+* the clock is held low through the supply ramp, where its edges only cost time steps
+vclock clocksource 0 pulse(0 {vlogic} {lo_on} 100p 100p 24.9n 50n)
 xclock clk clocksource vlogic 0 sg13g2_buf_1
 vreset resetsource 0 pwl(0 {vlogic} {release} {vlogic} {release + 100p} 0)
 xreset rst resetsource vlogic 0 sg13g2_buf_1
@@ -48,7 +51,7 @@ tran 10p 4u 0 1n uic
 delete all
 stop when v(done) > $&threshold
 resume
-let finish = time[length(time) - 1] + 60e-9
+let finish = time[length(time) - 1] + 30e-9
 delete all
 stop when time > $&finish
 resume
@@ -57,8 +60,8 @@ echo "rf_hz 10e9" > setup.txt
 echo "if_hz 100e6" >> setup.txt
 echo "lo_hz 9.9e9" >> setup.txt
 echo "threshold $&threshold" >> setup.txt
-echo "settle 30e-9" >> setup.txt
-echo "span 20e-9" >> setup.txt
+echo "settle 15e-9" >> setup.txt
+echo "span 10e-9" >> setup.txt
 echo "rsource 50" >> setup.txt
 echo "rload 100" >> setup.txt
 .endc

@@ -1,52 +1,166 @@
 Crossing runs
 =============
 
-Each block's shortest testbench was run once outside CI where the supply range crosses
-the process and temperature corners. The runs used ``signoff sim`` with ``--at`` on the
-corner named, on the schematic, without mismatch. Every block kept working.
+Each block's shortest testbench was run once outside CI where the specification's
+ranges cross the configured corners, with ``make crossings`` on the extracted core and
+the other blocks as schematics, without mismatch. There are four crossings.
 
 .. list-table::
    :header-rows: 1
 
-   * - block
-     - testbench
-     - crossing
-     - result
-   * - bq_core with the coupler
-     - ``core_block``
-     - fast_hot at vdd 2.375 V
-     - S11 -15.50 dB worst from 8 to 12 GHz, highest Vce 1.067 V
-   * - bq_core with the coupler
-     - ``core_block``
-     - slow_cold at vdd 2.625 V
-     - S11 -13.59 dB, highest Vce 1.228 V
-   * - bq_bias
-     - ``bias_start``
-     - fast_hot at vdd 2.375 V
-     - reference 58.6 uA, cbb 1.063 V, locm 1.824 V
-   * - bq_bias
-     - ``bias_start``
-     - slow_cold at vdd 2.625 V
-     - reference 42.7 uA, cbb 1.222 V, locm 2.102 V
-   * - bq_buffer
-     - ``follower_drive``
-     - slow_cold at vdd 2.625 V, load node 2.31 V
-     - buffer gain 0.737, highest Vce 1.114 V
-   * - bq_buffer
-     - ``follower_drive``
-     - fast_hot at vdd 2.375 V, load node 1.83 V
-     - highest Vce 1.13 V
-   * - bq_levelshift
-     - ``levelshift_edge``
-     - fast_hot at vdd 2.375 V and vlogic 1.14 V
-     - full swing on both outputs, slowest edge 1.22 ns
-   * - bq_comparator
-     - ``comparator_cm``
-     - fast_hot at vdd 2.375 V and vlogic 1.14 V, common mode 1.13 V
-     - both 1 mV decisions right, 2.35 ns decision delay, 0.17 mV kickback
+   * - crossing
+     - MOS
+     - res, cap, hbt
+     - temperature
+     - vdd
+     - vlogic
+     - run by
+   * - slow_cold high
+     - ss
+     - wcs
+     - -40 C
+     - 2.625 V
+     - 1.14 V
+     - ``signoff sim ... --corner slow_cold --at vdd=2.625``
+   * - fast_hot low
+     - ff
+     - bcs
+     - 85 C
+     - 2.375 V
+     - 1.14 V
+     - ``signoff sim ... --corner fast_hot --at vdd=2.375 --at vlogic=1.14``
+   * - ss_bcs
+     - ss
+     - bcs
+     - -40 C
+     - 2.375 V
+     - 1.14 V
+     - ``tclsh tools/crossing.tcl -mos ss -passives bcs ...``
+   * - ff_wcs
+     - ff
+     - wcs
+     - 85 C
+     - 2.625 V
+     - 1.26 V
+     - ``tclsh tools/crossing.tcl -mos ff -passives wcs ...``
 
-The bias and core runs at fast_hot and slow_cold crossings were made with tail sinks of
-an earlier size (80 um against the 96 um drawn now) in ``bias_start``. Passives against
-transistors (a resistor and capacitor corner opposite to the device corner) was not
-run, because the corners of the configuration tie res, cap and hbt to the process
-corner and ``signoff sim`` takes no override for them.
+``signoff sim`` takes no override of res, cap and hbt, so the two crossings of passives
+against transistors run as plain ngspice decks that ``tools/crossing.tcl`` writes from
+the same benches with the kit's corner sections, and the extracted core from ``signoff
+extract``. They keep the temperature and supplies of the MOS corner. Benches that do not
+use vlogic take no vlogic at the fast_hot low crossing. Every figure below comes from the
+run named in its column, with the extracted core.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - slow_cold high
+     - fast_hot low
+     - ss_bcs
+     - ff_wcs
+   * - ``conversion``
+     - gain, dB
+     - 8.93
+     - 11.05
+     - 8.58
+     - 11.24
+   * -
+     - highest Vce in operation, V
+     - 1.184
+     - 1.067
+     - 1.076
+     - 1.078
+   * -
+     - highest Vce at the operating point, V
+     - 1.148
+     - 1.036
+     - 1.075
+     - 1.046
+   * -
+     - LO common-mode source, drain voltage above saturation, V
+     - 0.435
+     - 0.104
+     - 0.176
+     - 0.388
+   * -
+     - supply current, mA
+     - 8.59
+     - 12.23
+     - 11.14
+     - 9.35
+   * - ``input_match``
+     - S11, worst from 8 to 12 GHz, dB
+     - -12.68
+     - -17.17
+     - -13.82
+     - -10.08
+   * - ``core_block``
+     - input resistance at 10 GHz, ohm
+     - 59.7
+     - 55.9
+     - 44.3
+     - 72.5
+   * -
+     - emitter-node capacitance at 10 GHz, fF
+     - 63.9
+     - 66.7
+     - 67.3
+     - 63.9
+   * - ``sink_margin``
+     - sink drain voltage above saturation, V
+     - 0.181
+     - 0.181
+     - 0.149
+     - 0.200
+   * -
+     - tail current per side, mA
+     - 0.828
+     - 1.206
+     - 1.085
+     - 0.915
+   * -
+     - cbb and locm, V
+     - 1.409, 2.007
+     - 1.425, 2.009
+     - 1.404, 1.997
+     - 1.410, 1.999
+   * - ``bias_start``
+     - PTAT reference after the 1 us ramp, uA
+     - 42.8
+     - 58.9
+     - 56.0
+     - 44.6
+   * - ``follower_drive``
+     - small-signal gain at 44 to 64 mV, and 1 dB compression at the input
+     - 0.761, 0.467 V
+     - 0.810, above 0.69 V
+     - 0.776, 0.449 V
+     - 0.802, 0.711 V
+   * - ``levelshift_edge``
+     - slowest edge, ns, both outputs at full swing
+     - 1.56
+     - 1.22
+     - 1.59
+     - 1.02
+
+At the slow_cold high crossing every npn13G2 stays below 1.35 V at the operating point
+(1.148 V) and below 1.5 V in operation (1.184 V). At the fast_hot low crossing the LO
+common-mode source keeps 0.104 V of drain voltage above its saturation voltage.
+
+Cases listed
+------------
+
+The input resistance leaves the 55 to 60 ohm of the core's own row core_rin at both
+crossings of passives against transistors (44.3 ohm at ss_bcs, 72.5 ohm at ff_wcs). It
+is 1/gm plus the units' emitter resistance plus the degeneration, and with the PTAT tail
+set by ΔVbe over rsil all three follow the rsil and HBT corners together. At the
+configured corners the rsil corner and its temperature coefficient pull against each
+other, and these crossings put them on one side. The specification's rows that the input
+resistance serves stay met there (S11 -13.82 and -10.08 dB, gain 8.58 and 11.24 dB), so
+the case is listed rather than mended. Holding the input resistance at these crossings
+would need a tail whose resistor does not track rsil, which the bias plan does not have.

@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and
 the plan. Each finding below was shown with a failing case worked by hand, and the plan
 was corrected before the first circuit. A second reading of the corrected plan gave R12
-and R13. The last column names the test or run that covers the finding now. A finding
-marked pending has no covering run yet, and its row stands in ``signoff/pending``.
+and R13. The first cut was then read as netlists and waveforms and run again outside CI,
+which gave R14 to R18, and a reading of the plan revised for them gave R19 to R22. A
+crossing run gave R23. The last column names the test or run that covers the finding
+now. A finding marked pending has no covering run yet, and its row stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +39,7 @@ marked pending has no covering run yet, and its row stands in ``signoff/pending`
      - Faults aim at rows with three runs, isolation has three corners with 3 samples,
        calibration 6 samples a corner.
      - pending: the whole run with all four planted faults, on 8 cores and on 2. The
-       s11 fault is in place.
+       s11 fault and the layout fault (core LVS) are in place.
    * - R4
      - One follower unit at 1.94 mA gives a buffer gain of 0.46 at slow_cold, so the
        conversion gain falls below 6 dB.
@@ -108,3 +111,77 @@ marked pending has no covering run yet, and its row stands in ``signoff/pending`
        value and 100 ns after the LO is applied, and the chain releases it exactly then.
      - ``chain``, which ramps vdd over 1 us and releases reset at the minimum time, with
        the rows chain_offset and chain_cycles of the configuration.
+   * - R14
+     - The tail sinks sat near 0.27 V of drain voltage against 0.37 V of saturation
+       voltage, so each loaded its emitter node with about 280 ohm and 80 fF and 1 to
+       1.5 dB of gain was lost.
+     - serious
+     - cbb comes from a Vbe multiplier over a PTAT drop, so the emitter nodes sit at a
+       constant plus a PTAT part, 0.49 to 0.61 V from slow_cold to fast_hot.
+     - The row sink_margin (``sink_margin``), at least 0.1 V at every corner, and
+       ``core_block``.
+   * - R15
+     - A calibration at fast_hot with other seeds left 7.0 mV against the 8 mV limit,
+       because the comparator's own offset was 2.5 to 3 mV rms.
+     - serious
+     - The comparator is resized for an offset below 1.2 mV rms at every corner.
+     - ``comparator_cm`` with 12 samples a corner and ``calibration`` at fast_hot with
+       12 samples, both outside CI and recorded in the comparator section, and the rows
+       offset and offset_signed.
+   * - R16
+     - The crossing of passives against transistors was not run, because ``signoff sim``
+       takes no override of res, cap and hbt.
+     - moderate
+     - ``tools/crossing.tcl`` writes plain ngspice decks with the kit's corner sections,
+       res, cap and hbt at bcs with MOS at ss and at wcs with MOS at ff.
+     - The crossing runs, each with its result and command.
+   * - R17
+     - Calibration runs took 3.4 to 5.2 minutes and chain runs 7.0 to 7.6, against 3
+       and 6, and the extracted core, DRC, LVS and extraction were not budgeted.
+     - moderate
+     - Calibration runs at reltol 1e-3, whose offsets read the same to 0.2 uV as at
+       1e-4. The chain holds the clock low through the supply ramp and measures 15 ns
+       after the LO change instead of 30. Each run was timed on the extracted core.
+     - The wall time of the whole ``.ci/run``, recorded in the README.
+   * - R18
+     - The follower gain of 0.734 was read at 0.6 V peak to peak, a large-signal figure.
+     - moderate
+     - ``follower_drive`` reads the small-signal gain at the level of the gain row and
+       the followers' own 1 dB compression point.
+     - ``follower_drive`` at slow_cold.
+   * - R19
+     - The sinks were 24 times the reference because they ran in triode, and in
+       saturation would carry 1.2 mA.
+     - serious
+     - The sinks are 86/1 um, 21.5 times the reference, which gives 20 times its current
+       with their drains 0.6 V below the reference's.
+     - The tail currents printed by ``sink_margin``, the row core_rin of the core's own
+       configuration, ``input_match`` and ``conversion``.
+   * - R20
+     - The rsil and cap_cmim corners leave about 60 fF of node capacitance before S11
+       reaches -9 dB at 12 GHz at slow_cold.
+     - moderate
+     - The degeneration holds the input resistance at 55 to 60 ohm at every corner, and
+       the extracted emitter nodes were checked at slow_cold first.
+     - The rows core_rin and core_node on the extracted core, and s11 on the extracted
+       core at every corner.
+   * - R21
+     - The LO common-mode source has about 0.37 V at fast_hot with vdd at 2.375 V.
+     - moderate
+     - locm is its own replica at 2.0 V, and the bias cell's mirror PMOS are four times
+       wider, so the source saturates at 0.26 V there.
+     - ``conversion`` at that crossing, which prints the source's margin.
+   * - R22
+     - Dummies with a terminal on a second net appear as devices in LVS, and one mirror
+       axis cannot serve both an interleaved CB row and interdigitated loads.
+     - moderate
+     - Every dummy has all its terminals on gnd, the CB pair is a cross-coupled 2 x 2
+       with the sinks on the axis, and each matched pair is routed to equal extracted
+       capacitance.
+     - LVS of ``bq_core`` in its own configuration, and the row core_pairs.
+   * - R23
+     - The chain releases ``rst`` 50 ps after a rising clock edge, and at fast_hot on
+       2.375 V the cycle count read 6 instead of 7.
+     - moderate
+     - A two-flop reset synchronizer in ``bq_sar``.
+     - pending: the synchronizer, and ``sar_bench`` with releases at and between edges.
