@@ -2,9 +2,10 @@ buckle-quad offset calibration by the SAR, LO at 1 GHz, RF port terminated
 .include $ROOT/cells/bq_downconverter.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/bq_sar_cosim.inc
-* reltol 1e-3 halves the time points and klu takes a tenth off each, and the offsets
-* read the same to 0.2 uV as at 1e-4 with the default solver
-.options method=gear reltol=1e-3 rshunt=1e12 klu
+* reltol 1e-3 halves the time points, and the offsets read the same to 0.2 uV as at 1e-4.
+* klu is left out: it took a tenth off each point but lost the operating point of one
+* mismatch sample at fast_hot to a singular matrix.
+.options method=gear reltol=1e-3 rshunt=1e12
 .csparam threshold = {vlogic/2}
 
 vdd vdd 0 {vdd}

@@ -2,9 +2,8 @@ buckle-quad whole chain: supply ramp, reset, calibration at a 1 GHz LO, then 10 
 .include $ROOT/cells/bq_downconverter.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/bq_sar_cosim.inc
-* reltol 3e-4 reads the gain within 0.02 dB of 1e-4 in two thirds of the time, and
-* klu takes a tenth off each time point
-.options method=gear reltol=3e-4 rshunt=1e12 klu
+* reltol 3e-4 reads the gain within 0.02 dB of 1e-4 in two thirds of the time
+.options method=gear reltol=3e-4 rshunt=1e12
 
 * reset is released exactly at the earliest time the port description allows:
 * 1 us after vdd has reached its final value and 100 ns after the lo is applied

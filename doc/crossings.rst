@@ -141,12 +141,30 @@ Results
      - 0.810, above 0.69 V
      - 0.776, 0.449 V
      - 0.802, 0.711 V
+   * - ``comparator_cm``
+     - offset without mismatch, mV, decision delay, ns
+     - 0.05, 10.31
+     - -0.05, 12.44
+     - 0.05, 12.21
+     - -0.05, 10.83
+   * -
+     - kickback, mV, and decision errors
+     - 0.44, 0
+     - 0.45, 0
+     - 0.50, 0
+     - 0.37, 0
    * - ``levelshift_edge``
      - slowest edge, ns, both outputs at full swing
      - 1.56
      - 1.22
      - 1.59
      - 1.02
+
+``comparator_cm`` sets the common mode from vdd alone, 1.13 V at 2.375 V, while the IF
+outputs sit near 1.03 V at the fast_hot low crossing. A second run there with ``--at
+vcm=1.03`` decided in 12.47 ns with no error. ``calibration`` at that crossing without
+mismatch left 0.61 mV after 7 cycles (``signoff sim signoff/buckle_quad.toml calibration
+--corner fast_hot --at vdd=2.375 --at vlogic=1.14 --samples 0``).
 
 At the slow_cold high crossing every npn13G2 stays below 1.35 V at the operating point
 (1.148 V) and below 1.5 V in operation (1.184 V). At the fast_hot low crossing the LO

@@ -23,13 +23,40 @@ of gate voltage in operation.
 Tail sinks in triode
 --------------------
 
-At the cbb of the headroom table the tail sink's drain sits near 0.27 V, below its
-0.37 V saturation voltage. A 20-times mirror of the nbias reference gave 0.84 mA a side
-instead of 1.0 mA (``core_block``, typical). The sinks were widened to 24 times the
-reference (0.977 mA). In triode each sink also looks like about 280 ohm and 81 fF, so
-only 72 to 85% of the RF current reaches the common-base collectors. That costs 1 to
-1.5 dB of conversion gain and is not fixed. Raising cbb by about 0.15 V would recover
-most of it.
+At the cbb of the first headroom table the tail sink's drain sat near 0.27 V, below its
+0.37 V saturation voltage, so the tail was set by cbb and the degeneration rather than
+by the mirror. The sinks had been widened to 24 times the reference to reach 1 mA in
+triode, and each looked like about 280 ohm and 81 fF on its emitter node. The fix
+raised the emitter nodes instead. cbb now comes from a Vbe multiplier of 1.27 over a
+PTAT drop, which holds it at 1.41 to 1.43 V, so the emitter nodes sit at 0.49, 0.55 and
+0.61 V at slow_cold, typical and fast_hot and rise with the sinks' saturation voltage
+(0.31, 0.37 and 0.43 V). The sinks are 86/1 um, 21.5 times the reference, because in
+saturation they run about 7% below the 20-times ratio with their drains 0.6 V under the
+reference's. ``sink_margin`` reads 0.180, 0.186 and 0.181 V of margin at slow_cold,
+typical and fast_hot (``signoff sim signoff/buckle_quad.toml sink_margin``, schematic).
+The node capacitance fell from 74 to 106 fF to 54 to 56 fF (``core_block``), and the
+conversion gain rose to 8.79, 10.19 and 10.92 dB (``conversion``, schematic).
+
+LO common-mode replica
+----------------------
+
+Once the emitter nodes were raised, locm could no longer sit one Vbe above cbb, which
+would have left the LO common-mode source 0.05 V of headroom at slow_cold. locm is now
+its own replica, a Vbe multiplier of 1.84 over a PTAT drop, and reads 2.005 to 2.014 V
+at the three corners. A plain multiplier of 1.84 would carry 1.6 V of collector-emitter
+voltage when cold, so a diode-connected unit in its collector takes one Vbe off it and
+the multiplier unit sits near 0.7 V. The CB pair then has 0.61 to 0.62 V of
+collector-emitter voltage at every corner (``sink_margin``).
+
+LO common-mode source out of saturation
+---------------------------------------
+
+With the first PTAT mirror (20/2 um for 50 uA) the LO common-mode source had a
+saturation voltage of 0.46 V at fast_hot, against the 0.37 V that it has with vdd at
+2.375 V. Every mirror PMOS of the bias cell is now four times wider at the same length,
+which brings the saturation voltage to 0.26 V and leaves 0.10 V of margin at that
+crossing. The start-up and loop rows stayed met (``startup`` 0.83 mA at slow_cold,
+``bias_loop`` 126 ns at slow_cold).
 
 S11 at 12 GHz with the emitter-node capacitance
 -----------------------------------------------
@@ -91,6 +118,23 @@ the transient's print step, and it kept the 9.9 GHz LO running for 250 ns after
 step follows the LO, and the run stops 60 ns after ``done``. The gain read the same to
 0.0001 dB and the run takes 5 minutes.
 
+Run time on the extracted core
+------------------------------
+
+With the extracted core the whole ``signoff run signoff/buckle_quad.toml`` took 21.8
+minutes on 5 cores, with calibration runs of up to 3.6 minutes and a chain run of 8.8
+minutes at slow_cold, over the 4 and 8 minutes allowed. The extracted core has about 60
+more devices than the schematic, most of them shorted DAC dummies, and 262 wiring
+capacitors, which cost about half as much time again as the schematic (a calibration run
+alone at slow_cold took 1.9 minutes on the schematic and 2.8 on the extracted core).
+Calibration now runs at reltol 1e-3 and measures 20 LO periods after ``done`` instead of
+40, and its offsets read the same to 10 uV. The chain runs at reltol 3e-4, holds its
+clock low through the supply ramp and fits the IF tone over one IF period 15 ns after the
+LO change, and its gain reads within 0.02 dB of the run at 1e-4. The KLU solver took
+another tenth off each run, but in a 12-sample calibration at fast_hot (seed 7) it lost
+the operating point of sample 70007 to a singular matrix, which the default solver finds
+at once, so neither bench uses it.
+
 Reset glitch at power-up
 ------------------------
 
@@ -114,3 +158,89 @@ and 0.773 at typical. The rsil IF load is 44.9 ohm a side at that corner, and th
 follower current is 3.2 mA a side instead of 4 mA. More sink current or more units
 gained little (0.758 at 5 mA a side, nothing from eight units), so the cell was left as
 it is. The conversion gain is still 8.49 dB at slow_cold (``conversion``).
+
+Load nodes unequal in wiring
+----------------------------
+
+In the first drawing of ``bq_core`` the extracted wiring was 34.3 fF on loadp and
+37.1 fF on loadn, 2.8 fF apart against the 2 fF allowed between the two (``signoff
+extract signoff/bq_core.toml bq_core``, extracted layout). The loadn bar lies above the
+loadp bar in the channel over the quad, so every loadn stub from a collector or a
+steering switch was 2.6 um longer. Every such stub now runs to the top of the upper bar
+whichever bar it lands on, and both load risers start at the lower bar. The two nodes
+read 39.5 and 40.5 fF.
+
+LO bases shorted in the quad
+----------------------------
+
+The base stubs of the two units in one quad column first shared a Metal1 track in the
+channel between the rows. In the two columns whose units take opposite LO phases this
+shorted lobp to lobn, which the first extraction reported. The upper unit's stub now
+sits left of the column's centre and the lower unit's right of it.
+
+Common-base bases left floating
+-------------------------------
+
+Only the left strap of the common-base bases reached the base capacitor at first, so
+the two units on the right had floating bases (``signoff extract``, "port cbb lacks 2
+npn13g2 base"). A Metal1 strap under the lower row now joins the left and right straps.
+
+DAC row without bias
+--------------------
+
+The nbias spine of the DAC array first started above the rail of the lowest unit row,
+so the eight bit-5 units of that row had floating gates (``signoff extract``). The spine
+now starts below that rail.
+
+Comparator offset from the length spread
+----------------------------------------
+
+The first comparator's offset came mostly from the kit's 3 nm length spread, which does
+not shrink with area. ``comparator_cm`` at typical with seed 1 gave 4.41 mV for the second
+sample, and the first lay beyond the -6 mV end of the ramp. Its input pair (l=1u) ran at
+a large overdrive behind a strong tail and charged its drains in about 0.3 ns, so the
+latch devices (l=0.8u and 0.9u) saw little gain ahead of them. On the schematic without
+mismatch, 30 nm more length on one input unit moved the offset by 5.6 mV, and on one
+latch PMOS by 6.2 mV. The tail is now 6/2 um (about 50 uA), the input pair four units of
+20/2 um a side near weak inversion, and the latch devices 4/1.5 and 4/2 um. The offset
+is 0.705, 0.659 and 0.774 mV rms at typical, slow_cold and fast_hot over 12 samples
+(``signoff sim signoff/buckle_quad.toml comparator_cm --corner CORNER --samples 12 --seed
+1``, schematic).
+
+Comparator reset switches conducting in reverse
+-----------------------------------------------
+
+With the larger input pair, the channel charge drawn as the tail turns on pulled ``xp``
+and ``xn`` about 0.45 V below ground at fast_hot. A 1/0.45 um reset switch with its gate
+at ground then conducted in reverse, and the threshold of one switch alone gave about
+0.25 mV rms of offset for the pair. The four switches are now 0.5/1 um, which still clear
+their nodes in about 4 ns.
+
+Comparator inverters taking the common mode as a decision
+---------------------------------------------------------
+
+With the slower latch the outputs rise together to about 0.85 V before they split. The
+output inverters pulled down to ground, so both ``setb`` and ``clearb`` fell in every
+decision and ``cmp`` glitched high. ``comparator_cm`` then read -1.35 mV of offset
+without mismatch, because it took the trip from the first rising edge of ``cmp``, and it
+timed the glitch as an 8.4 ns decision. Each pull-down now has its source on the opposite
+output, so it conducts only once the outputs have split by a threshold, and the
+testbench reads each decision from ``cmp`` 20 ns into the following reset. The offset
+without mismatch reads -0.05 mV and the decision 11.3 ns at typical.
+
+Comparator low-pass slowed by the input gates
+---------------------------------------------
+
+The input pair of 160 um2 a side loads each filter node with its gate capacitance, and
+with the 130 um rsil strips the time constant rose from 4.0 to 4.3 ns to 4.7 to 5.0 ns,
+too slow for a 32-step change to settle to 0.2 step in 25 ns. The strips are now 115 um
+long, which gives 4.2 to 4.4 ns (short transients of the schematic at each corner).
+
+Comparator decisions judged against zero
+----------------------------------------
+
+``comparator_cm`` checked its 1 mV decisions and timed its decision delay at -1 and +1 mV
+about zero, so every sample with more than 1 mV of offset counted errors, and the delay
+depended on how far the sample's offset left the input from its trip point. The
+decisions are now made in a second run of the same sample about its own trip point. The
+staircase that finds the trip also moved from a 0.2 mV ramp to flat 0.1 mV steps.
