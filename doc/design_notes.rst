@@ -159,6 +159,14 @@ follower current is 3.2 mA a side instead of 4 mA. More sink current or more uni
 gained little (0.758 at 5 mA a side, nothing from eight units), so the cell was left as
 it is. The conversion gain is still 8.49 dB at slow_cold (``conversion``).
 
+That 0.734 was read at 0.6 V peak to peak, where each follower carries 2.6 mA of signal
+on 3.2 mA of bias. ``follower_drive`` now drives the load nodes as the core does, from
+four load strips with a copy of the tail's current and a differential signal current,
+and sweeps the drive. At slow_cold the small-signal gain at 44 mV, the level of the gain
+row, is 0.759, and the followers compress by 1 dB at 0.461 V of differential input, -3.1
+dBm into the 100 ohm load (``signoff sim signoff/buckle_quad.toml follower_drive --corner
+slow_cold``, schematic).
+
 Load nodes unequal in wiring
 ----------------------------
 

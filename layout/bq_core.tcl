@@ -265,30 +265,27 @@ for {set i 0} {$i < 10} {incr i} {
         }
     }
 }
-foreach link $bottom_links {
-    lassign $link a b side net
-    set y $link_y(bottom,$side)
-    set first [expr {-15.75 + 3.5 * $a}]
-    set second [expr {-15.75 + 3.5 * $b}]
-    rect m2 [expr {min($first, $second) - 0.98}] $y [expr {max($first, $second) + 0.98}] [expr {$y + 2.0}]
-    set middle [expr {($first + $second) / 2}]
-    name $net m2 [expr {$middle - 0.5}] [expr {$y + 0.5}] [expr {$middle + 0.5}] [expr {$y + 1.5}]
-    foreach x [list $first $second] {
-        rect m1 [expr {$x - 0.98}] $y [expr {$x + 0.98}] [expr {$load_y - 15.62}]
-        via 1 2 [expr {$x - 0.8}] [expr {$y + 0.2}] [expr {$x + 0.8}] [expr {$y + 1.8}]
-    }
-}
-foreach link $top_links {
-    lassign $link a b side net
-    set y $link_y(top,$side)
-    set first [expr {-15.75 + 3.5 * $a}]
-    set second [expr {-15.75 + 3.5 * $b}]
-    rect m2 [expr {min($first, $second) - 0.98}] $y [expr {max($first, $second) + 0.98}] [expr {$y + 2.0}]
-    set middle [expr {($first + $second) / 2}]
-    name $net m2 [expr {$middle - 0.5}] [expr {$y + 0.5}] [expr {$middle + 0.5}] [expr {$y + 1.5}]
-    foreach x [list $first $second] {
-        rect m1 [expr {$x - 0.98}] [expr {$load_y + 15.62}] [expr {$x + 0.98}] [expr {$y + 2.0}]
-        via 1 2 [expr {$x - 0.8}] [expr {$y + 0.2}] [expr {$x + 0.8}] [expr {$y + 1.8}]
+# links between strip ends, from the link bar to the strip's bottom or top contact
+foreach end {bottom top} links [list $bottom_links $top_links] {
+    foreach link $links {
+        lassign $link a b side net
+        set y $link_y($end,$side)
+        set first [expr {-15.75 + 3.5 * $a}]
+        set second [expr {-15.75 + 3.5 * $b}]
+        rect m2 [expr {min($first, $second) - 0.98}] $y [expr {max($first, $second) + 0.98}] [expr {$y + 2.0}]
+        set middle [expr {($first + $second) / 2}]
+        name $net m2 [expr {$middle - 0.5}] [expr {$y + 0.5}] [expr {$middle + 0.5}] [expr {$y + 1.5}]
+        if {$end eq "bottom"} {
+            set lower $y
+            set upper [expr {$load_y - 15.62}]
+        } else {
+            set lower [expr {$load_y + 15.62}]
+            set upper [expr {$y + 2.0}]
+        }
+        foreach x [list $first $second] {
+            rect m1 [expr {$x - 0.98}] $lower [expr {$x + 0.98}] $upper
+            via 1 2 [expr {$x - 0.8}] [expr {$y + 0.2}] [expr {$x + 0.8}] [expr {$y + 1.8}]
+        }
     }
 }
 foreach x {-18.0 18.0} {

@@ -89,17 +89,22 @@ force until the next reset. The `chain` testbench ramps `vdd` over 1 us and rele
 | command | what it does |
 |---|---|
 | `make` | builds the generated files and the SAR's Icarus image, then runs the whole circuit at typical (`signoff sim signoff/buckle_quad.toml chain --corner typical`) and prints its figures |
-| `make check` | everything CI runs: the tcltest suites, the Icarus compile of the SAR, `signoff run signoff/buckle_quad.toml`, and a print of `signoff/pending` |
+| `make layout` | runs `layout/bq_core.tcl` in Magic and writes `build/layout/bq_core.gds` |
+| `make check` | everything CI runs: the tcltest suites, the Icarus compile of the SAR, the layout, `signoff run` on `signoff/bq_core.toml` and on `signoff/buckle_quad.toml`, and a print of `signoff/pending` |
 | `make blocks` | the block testbenches at the corners that bind them, outside CI |
+| `make crossings` | each block's shortest testbench at the crossings of the supply, process and passive corners, outside CI (`doc/crossings.rst`) |
+| `make layout_png` | the picture of the drawn core in `doc/`, from its GDS |
 
 `.ci/run` installs the system packages it uses and calls `make check`.
 
 ## Tools
 
 ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (with ngspice's
-ivlng bridge), tclsh 8.6 with tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`
-(`ihp-sg13g2`, with its compiled OSDI models and `sg13g2_stdcell`), and `signoff`, the
-project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
+ivlng bridge), tclsh 8.6 with tcltest and tcllib, GNU make, Magic 8.3 for the layout,
+Netgen and KLayout as `signoff` calls them, KLayout's Python module for the layout
+picture, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`, with its compiled OSDI
+models, its Magic device generators, `sg13g2_pr` and `sg13g2_stdcell`), and `signoff`,
+the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that every open item is listed in `signoff/pending`.
 
 ## Folders
@@ -107,9 +112,10 @@ signed off. `SIGNOFF OPEN` means that every open item is listed in `signoff/pend
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the generated coupler model |
+| `layout/` | the Magic script that draws `bq_core` |
 | `rtl/` | the SAR in SystemVerilog |
-| `benches/` | ngspice testbenches, the SAR co-simulation fragment, and `post/` with the Tcl measurement scripts |
-| `tools/` | the coupler generator, the HBT probe generator and the waveform measurement library |
+| `benches/` | ngspice testbenches, the SAR co-simulation fragment, the core's command bench, and `post/` with the Tcl measurement scripts |
+| `tools/` | the coupler generator, the HBT probe generator, the waveform measurement library, the extracted-capacitance reader, the crossing deck writer and the layout picture script |
 | `tests/` | tcltest suites, `cases/` with the inputs they use, `faults/` with the planted faults |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the copy of the locked limits, and the pending list |
+| `doc/` | the design review table, the design notes, the layout, the comparator and the crossing runs |
