@@ -5,7 +5,7 @@ Layout of the core
 write ``build/layout/bq_core.gds``. MOS devices, rsil resistors and cap_cmim capacitors
 come from the kit's Magic device generators, and the npn13G2 units are the kit's own
 cell from ``sg13g2_pr.gds``, read with ``gds readonly true`` because the DRC deck
-refuses the GDS of Magic's own npn generator. The cell is 205.5 by 127.9 um.
+refuses the GDS of Magic's own npn generator. The cell is 205.5 by 127.6 um (26,236 um2 in the core's sign-off).
 
 .. figure:: bq_core_layout.png
 

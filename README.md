@@ -20,45 +20,62 @@ by a StrongARM comparator that senses the IF outputs through an RC low-pass.
 
 ## Results
 
-Figures are from the whole `signoff run signoff/buckle_quad.toml` that `.ci/run` made on a
-clean clone on 2026-12-23, which ended in `SIGNOFF OPEN`. Every figure comes from the
-schematic with estimated wire loads, since no block is drawn yet. The whole `.ci/run`
-took 12 min 21 s of wall time on 8 cores (79 core-minutes), against a target of 30
-minutes. Mismatch rows use fixed seeds.
+Figures are from the whole `.ci/run` on a clean clone of commit 944300a on 2026-12-23,
+with an empty HOME, which ran `signoff run` on `signoff/bq_core.toml` (`SIGNOFF PASS`)
+and on `signoff/buckle_quad.toml` (`SIGNOFF OPEN`). It took 12 min 7 s of wall time on 8
+cores (84 core-minutes), against a target of 30 minutes. Its longest runs were 2.9
+minutes for calibration and 4.6 for the chain. In the column "from", "extracted core"
+means that `bq_core` was simulated as its extracted layout (capacitance only) and every
+other block as its schematic, which `signoff` reports as "met on the schematic".
+Mismatch rows use fixed seeds.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| gain | at least 6 dB | 8.49 dB | slow_cold | schematic | met |
-| s11 | at most -9 dB, 8 to 12 GHz | -12.36 dB (at 12 GHz) | slow_cold | schematic | met |
-| lo_isolation | at least 30 dB | 95.2 dB | slow_cold, LO at 12 GHz, sample 1 | schematic | met |
-| supply_current | at most 16 mA | 10.24 mA | typical | schematic | met |
-| vce_max | at most 1.5 V | 1.218 V | slow_cold | schematic | met |
-| offset | at most 8 mV | 2.43 mV | fast_hot, sample 1 | schematic | met |
-| calibration_cycles | at most 10 | 7 | every corner and sample | schematic | met |
-| offset_before_trim | reported | 0.03 to 4.89 mV | 18 samples | schematic | reported |
-| function_typical | at least 6 dB | 9.50 dB | typical | schematic | met |
-| function | at least 6 dB | 8.51 dB | slow_cold | schematic | met |
-| startup | at least 0.5 mA | 0.862 mA | slow_cold, 1 us ramp | schematic | met |
-| bias_stability | at most 1000 ns | 113 ns | slow_cold | schematic | met |
+| gain | at least 6 dB | 8.91 dB | slow_cold | extracted core | met |
+| s11 | at most -9 dB, 8 to 12 GHz | -12.67 dB | slow_cold | extracted core | met |
+| lo_isolation | at least 30 dB | 89.7 dB | typical, LO at 12 GHz, sample 1 | extracted core | met |
+| supply_current | at most 16 mA | 10.25 mA | typical | extracted core | met |
+| vce_max | at most 1.5 V | 1.082 V | slow_cold | extracted core | met |
+| offset | at most 8 mV | 2.23 mV | typical, sample 2 | extracted core | met |
+| calibration_cycles | at most 10 | 7 | every corner and sample | extracted core | met |
+| offset_before_trim | reported | 0.13 to 6.87 mV | 18 samples | extracted core | reported |
+| function_typical | at least 6 dB | 10.34 dB | typical | extracted core | met |
+| function | at least 6 dB | 8.93 dB | slow_cold | extracted core | met |
+| startup | at least 0.5 mA | 0.826 mA | slow_cold, 1 us ramp | extracted core | met |
+| bias_stability | at most 1000 ns | 128 ns | slow_cold | extracted core | met |
 | iip3 | at least -8 dBm | not measured | | model | pending (model not built) |
 | model_agreement | at most 0.5 dB | not measured | | model | pending (model not built) |
 | sar_bench, sar_reset | 0 failures, 0 unknown outputs | not measured | | logic | pending (SAR bench not built) |
 | sar_setup_slack, sar_hold_slack, sar_violations | at least 0 ns, 0 violations | not measured | | logic | pending (SAR flow not built) |
-| nf_dsb (stretch) | at most 14 dB | 8.01 dB, an estimate from .noise with the LO frozen | fast_hot | schematic | met |
+| nf_dsb (stretch) | at most 14 dB | 6.51 dB, an estimate from .noise with the LO frozen | fast_hot | extracted core | met |
 | iip3_stretch (stretch) | at least -4 dBm | not measured | | model | pending (model not built) |
 
-The configuration adds three rows of its own for cases found in review.
+`signoff/buckle_quad.toml` adds four rows of its own for cases found in review.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| offset_signed | -8 to 8 mV | -1.50 to 2.43 mV | fast_hot | schematic | met |
-| chain_offset | at most 8 mV | 0.62 mV | fast_hot | schematic | met |
-| chain_cycles | at most 10 | 7 | every corner | schematic | met |
+| offset_signed | -8 to 8 mV | -0.85 to 2.23 mV | typical | extracted core | met |
+| chain_offset | at most 8 mV | 0.66 mV | fast_hot | extracted core | met |
+| chain_cycles | at most 10 | 7, and 6 at fast_hot | every corner | extracted core | met |
+| sink_margin | at least 0.1 V | 0.180 V | slow_cold | extracted core | met |
 
-The one planted fault (`tests/faults/coupling_cap_digit.patch`) was caught by the s11
-row, at -1.55 dB worst. The layout, the model, the SAR's own bench and flow, the other
-planted faults, the two-tone record and the datasheet are not built yet and stand in
-`signoff/pending`.
+The chain releases `rst` at a rising clock edge, and at fast_hot the SAR started one
+cycle early (6 cycles, 7 elsewhere). The SAR has no reset synchronizer yet, which is
+finding R23 of the design review and stands pending with the SAR's own bench.
+
+`signoff/bq_core.toml` signs off the drawn core alone: DRC and LVS passed, and its rows
+were met at every corner on the extracted layout.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| core_rin | 55 to 60 ohm | 55.8 to 59.9 ohm | fast_hot, slow_cold | met |
+| core_node | at most 80 fF | 66.7 fF | fast_hot | met |
+| core_pairs | at most 2 fF | 1.06 fF (loadp, loadn) | every corner | met |
+
+Both planted faults were caught: `tests/faults/coupling_cap_digit.patch` by the s11 row
+and `tests/faults/degeneration_strap.patch` by the core's LVS. The model, the SAR's own
+bench and flow, the two other planted faults, the two-tone record and the datasheet are
+not built yet and stand in `signoff/pending`.
 
 ## Ports of bq_downconverter
 
