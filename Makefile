@@ -80,3 +80,6 @@ layout_png: layout
 
 clean:
 	rm -rf build
+
+# model, logic and record targets
+include $(wildcard mk/*.mk)
