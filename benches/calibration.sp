@@ -34,7 +34,7 @@ xreset rst resetsource vlogic 0 sg13g2_buf_1
 xsar clk rst cmp trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk done vlogic 0 bq_sar_cosim
 xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlogic 0 bq_downconverter
 
-.save v(ifp) v(ifn) v(clk) v(rst) v(done)
+.save v(ifp) v(ifn) v(clk) v(rst) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .control
 set num_threads=1
 set wr_singlescale
@@ -46,7 +46,7 @@ let finish = time[length(time) - 1] + 40e-9
 delete all
 stop when time > $&finish
 resume
-wrdata calibration.txt v(ifp) v(ifn) v(clk) v(rst) v(done)
+wrdata calibration.txt v(ifp) v(ifn) v(clk) v(rst) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 echo "lo_hz 1e9" > setup.txt
 echo "threshold $&threshold" >> setup.txt
 echo "before_periods 40" >> setup.txt

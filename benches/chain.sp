@@ -39,7 +39,7 @@ xreset rst resetsource vlogic 0 sg13g2_buf_1
 xsar clk rst cmp trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk done vlogic 0 bq_sar_cosim
 xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlogic 0 bq_downconverter
 
-.save v(ifp) v(ifn) v(clk) v(rst) v(done) v(rfsource)
+.save v(ifp) v(ifn) v(clk) v(rst) v(done) v(rfsource) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .control
 set num_threads=1
 set wr_singlescale
@@ -54,7 +54,7 @@ let finish = time[length(time) - 1] + 30e-9
 delete all
 stop when time > $&finish
 resume
-wrdata chain.txt v(ifp) v(ifn) v(clk) v(rst) v(done) v(rfsource)
+wrdata chain.txt v(ifp) v(ifn) v(clk) v(rst) v(done) v(rfsource) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 echo "rf_hz 10e9" > setup.txt
 echo "if_hz 100e6" >> setup.txt
 echo "lo_hz 9.9e9" >> setup.txt

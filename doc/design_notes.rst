@@ -252,3 +252,16 @@ about zero, so every sample with more than 1 mV of offset counted errors, and th
 depended on how far the sample's offset left the input from its trip point. The
 decisions are now made in a second run of the same sample about its own trip point. The
 staircase that finds the trip also moved from a 0.2 mV ramp to flat 0.1 mV steps.
+
+Reset released on a clock edge
+------------------------------
+
+The ``chain`` testbench releases ``rst`` on a rising clock edge, and at fast_hot with vdd
+at 2.375 V and vlogic at 1.14 V it read 6 cycles instead of 7. The SAR released its
+registers straight from ``rst``, so a release that close to an edge was a recovery and
+removal hazard for every register, and the count depended on which side of the edge the
+release fell. ``rst`` now clears a two-flop synchronizer whose second
+flop resets the SAR, and the search starts on the third edge after release. The same run
+now reads 8 cycles and code 31 (``signoff sim signoff/buckle_quad.toml chain --corner
+fast_hot --at vdd=2.375 --at vlogic=1.14``, extracted ``bq_core``, other blocks
+schematic), and ``chain`` and ``calibration`` at typical both read 9 cycles and code 31.

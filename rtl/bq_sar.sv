@@ -9,11 +9,26 @@ module bq_sar (
     output logic       done
 );
 
+    logic [1:0] release_sync;
+    logic       ready;
     logic       running;
     logic [5:0] trial;
 
+    // reset synchronizer
+    // rst is asserted asynchronously and its release passes both flops, so the first
+    // edge that the SAR acts on is never one that a release near it can disturb
     always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
+        if (rst)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign ready = release_sync[1];
+
+    // successive approximation
+    always_ff @(posedge clk or negedge ready) begin
+        if (!ready) begin
             trim    <= 6'b100000;
             trial   <= 6'b100000;
             running <= 1'b0;

@@ -84,6 +84,22 @@ proc measure::cycles {time clk rst done threshold} {
     return [list $count $release $finish]
 }
 
+# trim code
+# Each bit's mean over the window, trim5 the most significant. A bit that sits within half
+# the threshold of it is neither high nor low, and fails.
+proc measure::trim_code {run threshold start stop} {
+    set time [wave::column $run time]
+    set code 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set level [wave::mean $time [wave::column $run v(trim$bit)] $start $stop]
+        if {abs($level - $threshold) < 0.5 * $threshold} {
+            error "trim$bit sits at $level V after done, neither high nor low"
+        }
+        set code [expr {2 * $code + ($level > $threshold)}]
+    }
+    return $code
+}
+
 # settling after a kick
 # Time from the kick until the waveform last leaves a band of the given fraction
 # about its final value, the mean over the last stretch of the run. That stretch

@@ -20,3 +20,7 @@ measure::report offset_before_signed_mv $before_signed
 lassign [measure::offset_mv $time $ifp $ifn $lo_hz [expr {$finish + $after_delay}] $after_periods] after after_signed
 measure::report offset_mv $after
 measure::report offset_signed_mv $after_signed
+
+# trim code at done, over the offset window
+set window [expr {$finish + $after_delay}]
+measure::report code [measure::trim_code $run $threshold $window [expr {$window + $after_periods / $lo_hz}]]

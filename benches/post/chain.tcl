@@ -22,6 +22,9 @@ lassign [measure::offset_mv $time [wave::column $run v(ifp)] [wave::column $run 
 measure::report offset_mv $offset
 measure::report offset_signed_mv $signed
 
+# trim code at done, over the gain window
+measure::report code [measure::trim_code $run $threshold $start [expr {$start + $span}]]
+
 # wall time of the simulation, from the deck's start to the waveform's write
 set seconds [expr {[file mtime [file join $folder chain.txt]] - [file mtime [file join $folder run.sp]]}]
 measure::report run_minutes [expr {$seconds / 60.0}]
