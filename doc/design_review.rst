@@ -32,14 +32,15 @@ now. A finding marked pending has no covering run yet, and its row stands in
        limit.
      - serious
      - The flow is budgeted at under 5 minutes and its bench sets ``minutes``.
-     - pending: the SAR flow script and its elapsed time in the ``sar_flow`` log.
+     - ``sar_flow``, which prints its elapsed time (60 s on one thread outside CI)
+       beside its slack and violation figures.
    * - R3
      - Planted faults rerun whole rows last, and the isolation row had no corners.
      - serious
      - Faults aim at rows with three runs, isolation has three corners with 3 samples,
        calibration 6 samples a corner.
-     - pending: the whole run with all four planted faults, on 8 cores and on 2. The
-       s11 fault and the layout fault (core LVS) are in place.
+     - The whole run on 8 cores with all four planted faults (s11, model_agreement,
+       sar_bench, core LVS). The run on 2 cores was not made.
    * - R4
      - One follower unit at 1.94 mA gives a buffer gain of 0.46 at slow_cold, so the
        conversion gain falls below 6 dB.
@@ -76,7 +77,8 @@ now. A finding marked pending has no covering run yet, and its row stands in
      - A model built from DC sweeps alone misses 2.5 to 6 dB of gain terms.
      - serious
      - The model takes those terms from short block runs at the same corner.
-     - pending: the model bench and the model_agreement row.
+     - ``model`` at every corner: its model_agreement row, and the planted LO
+       coupling slip that the row catches.
    * - R10
      - The AC-coupled LO port cannot hold a switch state, so S11 and .noise see a
        balanced quad.
@@ -184,4 +186,6 @@ now. A finding marked pending has no covering run yet, and its row stands in
        2.375 V the cycle count read 6 instead of 7.
      - moderate
      - A two-flop reset synchronizer in ``bq_sar``.
-     - pending: the synchronizer, and ``sar_bench`` with releases at and between edges.
+     - ``sar_bench`` (releases between edges, at an edge, 150 ps before and 300 ps
+       after one, and a reset asserted mid-calibration), the ``sar_flow`` timing of
+       ``rst``, and ``chain`` and ``calibration`` at typical giving one code.
