@@ -1,0 +1,134 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools record.tcl]
+source [file join $root tools plot_records.tcl]
+
+configure -tmpdir [file join $root build tests]
+set scratch [file join [temporaryDirectory] record]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc table {name source rows} {
+    set text "# record: gain_rf\n# command: signoff sim signoff/buckle_quad.toml conversion\n# corner: typical\n"
+    append text "# date: 2026-01-01 00:00 UTC\n# source: $source\n# status: complete\n"
+    append text "corner rf_ghz gain_db\n" [join $rows \n] \n
+    records::read_table [write $name $text]
+}
+
+set core_schematic ".subckt bq_core inp inn vdd gnd\nxq1 c b inp npn13G2\n.ends\n"
+set core_extracted ".subckt bq_core inp inn vdd gnd\nX0 c b inp npn13G2\nC0 inp gnd 1.2f\n.ends\n"
+
+# source of a run
+test source-extracted {a core with wiring capacitors is the extracted layout} -body {
+    write extracted/cells.spice ".subckt bq_bias a gnd\nC1 a gnd 1p\n.ends\n$core_extracted"
+    record::netlist_source [file join $scratch extracted]
+} -result {extracted core}
+
+test source-schematic {a core without capacitors is the schematic, whatever the other cells hold} -body {
+    write schematic/cells.spice ".subckt bq_bias a gnd\nC1 a gnd 1p\n.ends\n$core_schematic.subckt bq_buffer a gnd\nC2 a gnd 1p\n.ends\n"
+    record::netlist_source [file join $scratch schematic]
+} -result schematic
+
+test source-no-core {a run without the core fails} -body {
+    write nocore/cells.spice ".subckt bq_bias a gnd\n.ends\n"
+    record::netlist_source [file join $scratch nocore]
+} -returnCodes error -match glob -result {*simulated no bq_core}
+
+# missed rows
+test missed-rows {missed rows are kept and met rows are not} -body {
+    set log [write sim.log "row gain, met on the schematic: 8.1 dB (at least 6) at typical\nrow gain, missed on the schematic: 5.2 dB (at least 6) at slow_cold rf_ghz=12.0\n"]
+    set record::root /
+    set missed [record::missed_rows $log]
+    set record::root $root
+    set missed
+} -result {{row gain, missed on the schematic: 5.2 dB (at least 6) at slow_cold rf_ghz=12.0}}
+
+# S11 curve
+test s11-curve {a port voltage of 0.6 behind a matched source is 0.2 of reflection} -body {
+    write match/match.txt "frequency v(rf) v(rf)\n8e9 0.6 0\n1.2e10 0.5 0.1\n"
+    record::s11_curve [file join $scratch match]
+} -result {8 -13.979 12 -13.979}
+
+test s11-garbled {a match file with a missing field fails} -body {
+    write badmatch/match.txt "frequency v(rf) v(rf)\n8e9 0.6 0\n9e9 0.6\n"
+    record::s11_curve [file join $scratch badmatch]
+} -returnCodes error -match glob -result {*line 3 has 2 fields, not 3}
+
+# runs of a sweep
+test runs-matched {each corner and value finds its folder, and a missing run finds none} -body {
+    foreach {folder value} {typical_rf_ghz_8.0 8.0 typical_rf_ghz_12.0 12.0 slow_cold_rf_ghz_8.0 8.0} {
+        write runs/spec/conversion/$folder/run.sp ".param rf_ghz = 10\n.param rf_ghz=$value\n.end\n"
+    }
+    set record::root $scratch
+    set runs [record::runs runs conversion {typical slow_cold} rf_ghz {8 12}]
+    set record::root $root
+    lmap run $runs {list [lindex $run 0] [lindex $run 1] [file tail [lindex $run 2]]}
+} -result {{typical 8 typical_rf_ghz_8.0} {typical 12 typical_rf_ghz_12.0} {slow_cold 8 slow_cold_rf_ghz_8.0} {slow_cold 12 {}}}
+
+test header-source {runs of two sources are called mixed} -body {
+    dict get [record::header s11 cmd {typical} today {{extracted core} schematic} {}] source
+} -result {mixed: extracted core, schematic}
+
+test header-failed {a failure is kept on one line of the header} -body {
+    dict get [record::header s11 cmd {typical} today {} [list "typical: ngspice reported\n'Error'"]] status
+} -result {failed: typical: ngspice reported 'Error'}
+
+# two-tone intercept
+set tone_figures {low_in_dbm high_in_dbm low_if_dbm high_if_dbm im3_low_if_dbm im3_high_if_dbm iip3_low_dbm iip3_high_dbm iip3_dbm}
+
+# a row of a stage with 10 dB of gain and an IIP3 of 0 dBm below -24 dBm a tone, whose
+# IM3 grows 2 dB per dB above it
+proc tone_row {level {status ok}} {
+    set im3 [expr {$level <= -24 ? 3.0 * $level + 10.0 : -62.0 + 2.0 * ($level + 24)}]
+    set iip3 [expr {$level + (($level + 10.0) - $im3) / 2.0}]
+    list typical $level $level $level [expr {$level + 10}] [expr {$level + 10}] $im3 $im3 $iip3 $iip3 $iip3 1.0 $status
+}
+
+test intercept-known {the cube-law levels give the stage's own intercept} -body {
+    record::intercept [list [tone_row -30] [tone_row -27] [tone_row -24] [tone_row -21]] $tone_figures
+} -match glob -result {0.00 dBm, the mean of the lower intercepts at -30, -27 dBm a tone*}
+
+test intercept-order {rows given top level first give the same intercept} -body {
+    record::intercept [list [tone_row -21] [tone_row -24] [tone_row -27] [tone_row -30]] $tone_figures
+} -match glob -result {0.00 dBm, the mean of the lower intercepts at -30, -27 dBm a tone*}
+
+test intercept-failed-run {a failed level is left out and too few remain} -body {
+    record::intercept [list [tone_row -30] [list typical -27 - - - - - - - - - - failed] [tone_row -21]] $tone_figures
+} -match glob -result {not found, fewer than two levels follow the cube law*}
+
+# plots
+test plot-source {the source kind comes first in the header} -body {
+    list [plot::source_kind [table kind1.txt "extracted core (bq_core as its extracted layout)" {{typical 8 9.1}}]] \
+        [plot::source_kind [table kind2.txt model {{typical 8 9.1}}]]
+} -result {{extracted core} model}
+
+test plot-garbled-source {a source that is none of the three fails} -body {
+    plot::source_kind [table kind3.txt "measured on the bench" {{typical 8 9.1}}]
+} -returnCodes error -match glob -result {*neither extracted core, model nor schematic*}
+
+test plot-series {a corner's points in rising x, without the failed run} -body {
+    plot::series [table series.txt model {{typical 12 7.2} {slow_cold 8 8.8} {typical 8 9.1} {typical 10 -}}] \
+        typical rf_ghz gain_db
+} -result {{8 9.1} {12 7.2}}
+
+test plot-caption {the caption names the generator, the record and the source} -body {
+    plot::caption [table caption.txt "extracted core (bq_core as its extracted layout)" {{typical 8 9.1}}]
+} -match glob -result {tools/plot_records.tcl from */caption.txt, extracted core, 2026-01-01 00:00 UTC}
+
+test plot-no-figure {a record whose every run failed gives no plot} -body {
+    plot::gain_rf [table empty.txt model {{typical 8 -} {slow_cold 8 -}}]
+} -returnCodes error -match glob -result {*has no figure in column gain_db}
+
+file delete -force $scratch
+cleanupTests
