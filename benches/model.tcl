@@ -86,6 +86,16 @@ proc figure {figures name} {
     return [dict get $figures $name]
 }
 
+# the model with one parameter set around benches/model/tones.sv, where a warning fails
+proc compile {image package} {
+    global root blocks
+    set text [exec iverilog -g2012 -Wall -o $image $package [file join $root model bq_downconverter.sv] \
+        [file join $blocks tones.sv] 2>@1]
+    if {[string trim $text] ne ""} {
+        error "Icarus warned on the model with $package: $text"
+    }
+}
+
 # one Icarus run of the model around benches/model/tones.sv
 proc tones {image record tones level stop_ns} {
     global rf_hz high_hz lo_hz lo_dbm folder
@@ -142,8 +152,14 @@ if {[catch {
 
     # loads, followers, offset and trim
     set loads [block loads]
-    set load_ohm [expr {[figure $loads load_low_ohm] / 2.0}]
-    set load_pole_ghz [expr {1e-9 * [modelfit::pole_hz 100e6 [figure $loads load_if_real] [figure $loads load_if_imag]]}]
+    # The load resistance is taken at the IF, not at dc. The quad's output impedance falls
+    # above a few MHz, so the load is about 3% lower at 100 MHz than a single pole from its
+    # dc value gives, and the phase there sets the pole.
+    set load_real [figure $loads load_if_real]
+    set load_imaginary [figure $loads load_if_imag]
+    set load_pole_hz [modelfit::pole_hz 100e6 $load_real $load_imaginary]
+    set load_ohm [expr {hypot($load_real, $load_imaginary) / 2.0 * hypot(1.0, 100e6 / $load_pole_hz)}]
+    set load_pole_ghz [expr {1e-9 * $load_pole_hz}]
     set follower_gain [figure $loads follower_gain]
     set if_common_v [figure $loads if_common_v]
     set offset_mv [figure $loads offset_mv]
@@ -185,12 +201,22 @@ if {[catch {
 
     # model under Icarus
     set image [file join $folder model_tones.vvp]
-    exec iverilog -g2012 -Wall -o $image $package [file join $root model bq_downconverter.sv] \
-        [file join $blocks tones.sv] 2>@1
+    compile $image $package
     set run [tones $image [file join $folder model_tone.txt] 1 $tone_dbm 40]
     set time [wave::column $run time]
     set gain [twotone::gain_db $time [wave::column $run v(ifp)] [wave::column $run v(ifn)] \
         [expr {abs($rf_hz - $lo_hz)}] 20e-9 40e-9 $tone_dbm $rload]
+
+    # the committed parameter set of this corner, which chip simulations use
+    set committed [file join $root model corners $corner.sv]
+    if {![file exists $committed]} {
+        error "no committed parameter set $committed"
+    }
+    set committed_image [file join $folder model_committed.vvp]
+    compile $committed_image $committed
+    set run [tones $committed_image [file join $folder model_committed_tone.txt] 1 $tone_dbm 40]
+    set committed_gain [twotone::gain_db [wave::column $run time] [wave::column $run v(ifp)] \
+        [wave::column $run v(ifn)] [expr {abs($rf_hz - $lo_hz)}] 20e-9 40e-9 $tone_dbm $rload]
 
     set runs {}
     foreach level [list $cube_check_dbm $tone_dbm] {
@@ -228,6 +254,8 @@ if {[catch {
     measure::report gain_db $gain
     measure::report transistor_gain_db $transistor_gain
     measure::report gain_error_db [expr {abs($gain - $transistor_gain)}]
+    measure::report committed_gain_db $committed_gain
+    measure::report committed_gain_error_db [expr {abs($committed_gain - $transistor_gain)}]
     measure::report model_fit_s $model_seconds
     measure::report bench_s [expr {([clock milliseconds] - $started) / 1000.0}]
 } message]} {

@@ -265,3 +265,29 @@ flop resets the SAR, and the search starts on the third edge after release. The 
 now reads 8 cycles and code 31 (``signoff sim signoff/buckle_quad.toml chain --corner
 fast_hot --at vdd=2.375 --at vlogic=1.14``, extracted ``bq_core``, other blocks
 schematic), and ``chain`` and ``calibration`` at typical both read 9 cycles and code 31.
+
+Model gain high by the load's fall to the IF
+--------------------------------------------
+
+The first model read 0.24 to 0.37 dB above the transistors (10.62 against 10.32 dB at
+typical, ``signoff sim signoff/buckle_quad.toml model``). A conversion run at typical with
+the load nodes saved gave a follower gain of 0.788 in operation, equal to the AC figure,
+so the error lay ahead of the followers. The model took its load resistance at 1 MHz
+(911 ohm differential) and its pole from the phase at 100 MHz, which puts the pole at
+0.97 GHz and predicts 906 ohm at the IF, but ``loads.sp`` reads 879 ohm there. The fall
+sets in above a few MHz and stays with the followers, the comparator and the DAC taken
+out of the deck, so it comes from the quad's output impedance. The load resistance is
+now set so that the pole gives the impedance at 100 MHz, and the model reads within 0.04,
+0.05 and 0.02 dB of the transistors at typical, slow_cold and fast_hot.
+
+Switching loss above one from a commutated DC tail
+--------------------------------------------------
+
+The first ``quad_switching.sp`` turned one side of the input pair off and compared the
+9.9 GHz part of the commutated DC current with what the DC commutating function gives.
+It read 1.048, more than an ideal switch, with the measured component 12 degrees off the
+predicted phase. With all the tail current in one quad pair the two pairs are unequal,
+so the LO couples into the held load nodes unequally, which a balanced quad does not do.
+The run now drives a 20 uA test current at 10 GHz into the emitter nodes in antiphase and
+reads the 100 MHz IF current against the held-quad AC transfer of the same current
+(``input_ac.sp``), which gives 0.995 at every corner.

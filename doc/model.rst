@@ -33,7 +33,10 @@ the same LO.
 
 The load nodes are a first-order pole of resistance R_L, and the followers a gain A_buf
 into the 100 ohm load, both from a small-signal run of core, followers and comparator
-together. The differential output is
+together. R_L is set so that the pole gives the load's impedance at 100 MHz, and the
+phase there sets the pole. The load is about 3% lower at 100 MHz than at 1 MHz, more than
+the pole alone explains, because the quad's output impedance falls above a few MHz. The
+differential output is
 
    ifp - ifn = A_buf · v_load + 10⁻³ · (OFFSET_MV - (code - 32) · TRIM_STEP_MV)
 
@@ -97,13 +100,19 @@ writes the corner's package, compiles the model under Icarus with
 0 dBm) for gain and two-tones (10.00 and 10.05 GHz, each at -40 and -30 dBm) for IIP3.
 IM3 must grow at 3 dB/dB within 0.1 between the two levels, or the run fails. It then
 runs ``benches/conversion.sp`` with its post script in the same run and prints
-``gain_error_db``, the magnitude of the model's gain less the transistors'. The fitting
+``gain_error_db``, the magnitude of the model's gain less the transistors'. It also runs
+the committed package of its corner and prints ``committed_gain_error_db``, so a package
+that no longer matches the circuit shows in every run, although no row judges it. The fitting
 and two-tone procedures are ``tools/modelfit.tcl`` and ``tools/twotone.tcl``, tested in
 ``tests/modelfit.test`` and ``tests/twotone.test``.
 
 Figures from ``signoff sim signoff/buckle_quad.toml model --corner CORNER --out
-build/model/mc_CORNER`` on 2026-12-23, outside CI, which wrote the committed packages.
-The transistor gain is from the extracted core, with every other block as its schematic.
+build/model/CORNER`` on 2026-12-23, outside CI, one run a corner with no mismatch, which
+wrote the committed packages. Model figures come from the model under Icarus, and the
+transistor gain from ``benches/conversion.sp`` on the extracted core, with every other
+block as its schematic. The run time is the whole testbench on one thread, of which the
+block runs, fits and Icarus runs take about half a minute and the conversion deck the
+rest.
 
 .. list-table::
    :header-rows: 1
@@ -115,23 +124,59 @@ The transistor gain is from the extracted core, with every other block as its sc
      - iip3_dbm (model)
      - run time, min
    * - typical
-     - 10.62
+     - 10.36
      - 10.32
-     - 0.30
+     - 0.04
      - 1.40
-     - 3.1
+     - 2.2
    * - slow_cold
-     - 9.14
+     - 8.96
      - 8.91
-     - 0.24
+     - 0.05
      - 0.09
-     - 3.2
+     - 2.5
    * - fast_hot
-     - 11.43
+     - 11.09
      - 11.07
-     - 0.37
+     - 0.02
      - 2.82
-     - 3.1
+     - 3.5
+
+.. list-table:: Fitted gain terms
+   :header-rows: 1
+
+   * - corner
+     - ``RF_TRANSFER``
+     - ``SWITCHING_LOSS``
+     - ``LOAD_OHM``
+     - ``LOAD_POLE_GHZ``
+     - ``FOLLOWER_GAIN``
+     - ``TRIM_STEP_MV``
+     - ``CMP_DELAY_NS``
+   * - typical
+     - 0.827
+     - 0.995
+     - 442.0
+     - 0.975
+     - 0.787
+     - 0.973
+     - 12.26
+   * - slow_cold
+     - 0.822
+     - 0.995
+     - 398.8
+     - 1.016
+     - 0.753
+     - 0.675
+     - 13.51
+   * - fast_hot
+     - 0.831
+     - 0.995
+     - 452.5
+     - 1.011
+     - 0.809
+     - 1.245
+     - 11.68
 
 Limits of the model
 -------------------
@@ -148,5 +193,5 @@ The LO enters the model as the port voltage ``lop`` - ``lon``. The block runs co
 wrapper's LO network, so a slip in that network of ``bq_downconverter`` alone moves the
 transistor gain and not the model's, and ``model_agreement`` catches it
 (``tests/faults/lo_coupling_cap_digit.patch``: 2.70 dB on the transistors against
-9.14 dB for the model at slow_cold, ``signoff sim ... model --corner slow_cold`` on a
-patched copy).
+8.96 dB for the model at slow_cold, a gain error of 6.25 dB, from ``signoff sim
+signoff/buckle_quad.toml model --corner slow_cold`` on a patched copy of the project).

@@ -9,7 +9,7 @@ package bq_model_corner;
     localparam real    QUAD_SPAN      = 1.00161;
     localparam real    QUAD_SCALE_V   = 0.074697;
     localparam real    SWITCHING_LOSS = 0.995001;
-    localparam real    LOAD_OHM       = 471.026;
+    localparam real    LOAD_OHM       = 452.492;
     localparam real    LOAD_POLE_GHZ  = 1.0107;
     localparam real    FOLLOWER_GAIN  = 0.808848;
     localparam real    IF_COMMON_V    = 1.24258;

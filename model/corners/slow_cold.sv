@@ -9,7 +9,7 @@ package bq_model_corner;
     localparam real    QUAD_SPAN      = 1.0017;
     localparam real    QUAD_SCALE_V   = 0.0533634;
     localparam real    SWITCHING_LOSS = 0.994682;
-    localparam real    LOAD_OHM       = 407.464;
+    localparam real    LOAD_OHM       = 398.788;
     localparam real    LOAD_POLE_GHZ  = 1.01605;
     localparam real    FOLLOWER_GAIN  = 0.752947;
     localparam real    IF_COMMON_V    = 1.11598;

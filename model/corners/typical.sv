@@ -9,7 +9,7 @@ package bq_model_corner;
     localparam real    QUAD_SPAN      = 1.00167;
     localparam real    QUAD_SCALE_V   = 0.064774;
     localparam real    SWITCHING_LOSS = 0.995097;
-    localparam real    LOAD_OHM       = 455.5;
+    localparam real    LOAD_OHM       = 441.978;
     localparam real    LOAD_POLE_GHZ  = 0.974971;
     localparam real    FOLLOWER_GAIN  = 0.787259;
     localparam real    IF_COMMON_V    = 1.17564;

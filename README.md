@@ -92,8 +92,9 @@ not built yet and stand in `signoff/pending`.
 | `gnd` | supply | common ground |
 
 The SAR (`rtl/bq_sar.sv`) takes `clk` at 20 MHz, `rst` (active high) and `cmp`, and
-drives `trim[5:0]`, `cmp_clk` and `done`. Calibration starts at the first rising clock
-edge after `rst` falls and sets `done` at the seventh.
+drives `trim[5:0]`, `cmp_clk` and `done`. `rst` is asserted asynchronously and its release
+passes a two-flop synchronizer, so calibration starts at the third rising clock edge
+after `rst` falls and sets `done` at the ninth (`doc/sar.rst`).
 
 `rst` must be held asserted until the circuit it calibrates has settled: at least 1 us
 after `vdd` has reached its final value, and at least 100 ns after the LO is applied at
@@ -111,18 +112,24 @@ force until the next reset. The `chain` testbench ramps `vdd` over 1 us and rele
 | `make blocks` | the block testbenches at the corners that bind them, outside CI |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, process and passive corners, outside CI (`doc/crossings.rst`) |
 | `make layout_png` | the picture of the drawn core in `doc/`, from its GDS |
+| `make model_corners` | the `model` testbench at each corner, copying the fitted parameter sets into `model/corners/` |
+| `make sar_bench`, `make sar_flow` | the SAR's Icarus testbenches, and the SAR through the stock OpenROAD flow |
+| `make records`, `make model_records` | the long records outside CI, on the transistors and on the model, as tables in `doc/records/` (`doc/records.rst`) |
+| `make plots` | the datasheet's curves in `doc/`, drawn by gnuplot from the record tables |
 
 `.ci/run` installs the system packages it uses and calls `make check`.
 
 ## Tools
 
 ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (with ngspice's
-ivlng bridge), tclsh 8.6 with tcltest and tcllib, GNU make, Magic 8.3 for the layout,
-Netgen and KLayout as `signoff` calls them, KLayout's Python module for the layout
-picture, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`, with its compiled OSDI
-models, its Magic device generators, `sg13g2_pr` and `sg13g2_stdcell`), and `signoff`,
-the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. `SIGNOFF OPEN` means that every open item is listed in `signoff/pending`.
+ivlng bridge, and for the model), tclsh 8.6 with tcltest and tcllib, GNU make, Magic 8.3
+for the layout, Netgen and KLayout as `signoff` calls them, KLayout's Python module for
+the layout picture, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and Yosys for
+the SAR's flow, gnuplot (Debian's gnuplot-nox, outside CI) for the plots, the IHP SG13G2
+PDK under `$PDK_ROOT` (`ihp-sg13g2`, with its compiled OSDI models, its Magic device
+generators, `sg13g2_pr` and `sg13g2_stdcell`), and `signoff`, the project's sign-off
+command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF
+OPEN` means that every open item is listed in `signoff/pending`.
 
 ## Folders
 
@@ -131,8 +138,10 @@ signed off. `SIGNOFF OPEN` means that every open item is listed in `signoff/pend
 | `cells/` | one hand-written SPICE subcircuit a block, and the generated coupler model |
 | `layout/` | the Magic script that draws `bq_core` |
 | `rtl/` | the SAR in SystemVerilog |
-| `benches/` | ngspice testbenches, the SAR co-simulation fragment, the core's command bench, and `post/` with the Tcl measurement scripts |
-| `tools/` | the coupler generator, the HBT probe generator, the waveform measurement library, the extracted-capacitance reader, the crossing deck writer and the layout picture script |
+| `model/` | the real-number model of `bq_downconverter`, and `corners/` with its generated parameter set for each corner |
+| `flow/` | the SAR's configuration, constraints and script for the stock OpenROAD flow |
+| `benches/` | ngspice testbenches, the SAR co-simulation fragment, the command testbenches of the core, the model and the SAR, `model/` with the model's block decks, `sar/` with the SAR's Icarus testbenches, `records/` with the Monte Carlo testbench of the model, and `post/` with the Tcl measurement scripts |
+| `tools/` | the coupler generator, the HBT probe generator, the waveform measurement library, the extracted-capacitance reader, the crossing deck writer, the model fit and two-tone scripts, the record and plot scripts and the layout picture script |
 | `tests/` | tcltest suites, `cases/` with the inputs they use, `faults/` with the planted faults |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the design notes, the layout, the comparator and the crossing runs |
+| `doc/` | the datasheet, the design review table, the design notes, the model, the SAR, the layout, the comparator, the crossing runs and the records with their plots |
