@@ -5,13 +5,14 @@ buckle-quad conversion gain, 10 GHz RF and 9.9 GHz LO into the 100 ohm IF load
 .options method=gear reltol=1e-4 rshunt=1e12
 .param rf_ghz = 10
 .param lo_dbm = 0
+.param rf_dbm = -30
 .csparam rf_hz = {rf_ghz*1e9}
 
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vlogic}
 
-* rf generator, -30 dBm available
-vrf rfsource 0 sin(0 20m {rf_ghz*1e9})
+* rf generator, rf_dbm available
+vrf rfsource 0 sin(0 {20m*10**((rf_dbm + 30)/20)} {rf_ghz*1e9})
 rrf rfsource rf 50
 
 * lo generator 100 MHz below the rf, lo_dbm available into 100 ohm differential

@@ -7,6 +7,7 @@ RECORD_CORNERS := typical,slow_cold,fast_hot
 TWO_TONE_DBM := -33,-30,-27,-24,-21,-18
 GAIN_RF_GHZ := 8,8.5,9,9.5,10,10.5,11,11.5,12
 GAIN_LO_DBM := -6,-4.5,-3,-1.5,0,1.5,3
+COMPRESSION_DBM := -30,-20,-17,-14,-12,-10,-8
 
 MODEL_P1DB_DBM := -40,-30,-25,-20,-17,-14,-12,-10,-9,-8,-7,-6,-5,-4,-3,-2,-1,0
 
@@ -14,10 +15,10 @@ MODEL_P1DB_DBM := -40,-30,-25,-20,-17,-14,-12,-10,-9,-8,-7,-6,-5,-4,-3,-2,-1,0
 # from the widest of the three corners of comparator_cm
 CALIBRATION_MC := -samples 1000 -seed 1 -offset 1.40,2.72 -comparator 0.774
 
-.PHONY: records record_two_tone record_gain_rf record_gain_lo record_s11 plots
+.PHONY: records record_two_tone record_gain_rf record_gain_lo record_s11 record_compression plots
 .PHONY: model_records record_model_p1db record_model_two_tone record_calibration_mc
 
-records: record_two_tone record_gain_rf record_gain_lo record_s11
+records: record_two_tone record_gain_rf record_gain_lo record_s11 record_compression
 
 record_two_tone: generated layout
 	$(RECORD) -corners typical -values $(TWO_TONE_DBM) -out $(RECORD_OUT)/two_tone \
@@ -33,6 +34,10 @@ record_gain_lo: generated layout
 
 record_s11: generated layout
 	$(RECORD) -corners $(RECORD_CORNERS) -out $(RECORD_OUT)/s11 -table $(RECORD_TABLES)/s11.txt s11
+
+record_compression: generated layout
+	$(RECORD) -corners typical -values $(COMPRESSION_DBM) -out $(RECORD_OUT)/compression \
+	    -table $(RECORD_TABLES)/compression.txt compression
 
 # the model's records, with Icarus on the parameter set of the typical corner
 model_records: record_model_p1db record_model_two_tone record_calibration_mc

@@ -107,6 +107,16 @@ test intercept-failed-run {a failed level is left out and too few remain} -body 
     record::intercept [list [tone_row -30] [list typical -27 - - - - - - - - - - failed] [tone_row -21]] $tone_figures
 } -match glob -result {not found, fewer than two levels follow the cube law*}
 
+# compression of a power sweep
+test compression-known {the 1 dB point from rows given top level first, past a failed run} -body {
+    record::compression [list {typical -8 7.0 10 1.2 1.9 ok} {typical -10 8.0 10 1.2 1.9 ok} \
+        {typical -12 - - - 1.9 failed} {typical -14 9.5 10 1.2 1.9 ok} {typical -30 10.0 10 1.1 1.7 ok}]
+} -result {-12.67 dBm available at the input, small-signal gain 10.0 dB at -30 dBm}
+
+test compression-none {a sweep that stays within 1 dB says so} -body {
+    record::compression [list {typical -30 10.0 10 1.1 1.7 ok} {typical -20 9.8 10 1.1 1.7 ok}]
+} -match glob -result {not found: the gain stays within 1.0 dB*}
+
 # plots
 test plot-source {the source kind comes first in the header} -body {
     list [plot::source_kind [table kind1.txt "extracted core (bq_core as its extracted layout)" {{typical 8 9.1}}]] \
@@ -129,6 +139,14 @@ test plot-caption {the caption names the generator, the record and the source} -
 test plot-no-figure {a record whose every run failed gives no plot} -body {
     plot::gain_rf [table empty.txt model {{typical 8 -} {slow_cold 8 -}}]
 } -returnCodes error -match glob -result {*has no figure in column gain_db}
+
+test plot-compression {the picture of two records names both and their sources} -body {
+    set transistor [records::read_table [write transistor.txt "# record: compression\n# command: c\n# corner: typical\n# date: d1\n# source: extracted core (x)\n# status: complete\ncorner rf_dbm gain_db\ntypical -30 10.3\ntypical -10 8.7\n"]]
+    set model [records::read_table [write model.txt "# record: model_p1db\n# command: c\n# corner: typical\n# date: d2\n# source: model (y)\n# status: complete\ncorner input_dbm gain_db\ntypical -40 10.6\ntypical -10 7.0\n"]]
+    set text [plot::compression $transistor $model]
+    list [regexp {transistor.txt, extracted core, d1} $text] [regexp {model.txt, model, d2} $text] \
+        [regexp -all {with linespoints} $text]
+} -result {1 1 2}
 
 file delete -force $scratch
 cleanupTests

@@ -130,6 +130,34 @@ proc plot::spectrum {table level} {
     append text "    \$spectrum using 1:2 with points pt 7 ps 0.6 lc rgb '#1f5fa8' notitle"
 }
 
+# gain against input power, transistors beside the model, each record named in the caption
+proc plot::compression {transistor model} {
+    set series {}
+    foreach {table x name colour} [list $transistor rf_dbm "transistors ([source_kind $transistor])" #1f5fa8 \
+            $model input_dbm [source_kind $model] #c0392b] {
+        set points [series $table [lindex [records::column $table corner] 0] $x gain_db]
+        if {![llength $points]} {
+            error "record [dict get $table path] has no figure in column gain_db"
+        }
+        lappend series $points $name $colour
+    }
+    set text [preamble $transistor "Conversion gain against RF power, 10 GHz RF, 9.9 GHz LO, typical" \
+        "RF power available at the delta port, dBm" "conversion gain, dB"]
+    variable generator
+    append text \n "set bmargin 6"
+    append text \n "set label 1 [Quote "$generator from [dict get $transistor path], [source_kind $transistor], [dict get $transistor header date]"] at screen 0.01, screen 0.05 font 'sans,7'"
+    append text \n "set label 2 [Quote "and from [dict get $model path], [source_kind $model], [dict get $model header date]"] at screen 0.01, screen 0.02 font 'sans,7'"
+    append text \n "set key bottom left"
+    set curves {}
+    set index 0
+    foreach {points name colour} $series {
+        append text \n [block series$index $points]
+        lappend curves "\$series$index with linespoints lw 2 pt 7 ps 0.6 lc rgb '$colour' title [Quote $name]"
+        incr index
+    }
+    append text \n "plot [join $curves {, }]"
+}
+
 proc plot::histogram {table width} {
     set values [lsearch -all -inline -not -exact [records::column $table residual_mv allow] -]
     set bins {}
@@ -185,6 +213,20 @@ if {[info script] eq $::argv0} {
         two_tone_spectrum.txt {tone_dbm frequency_mhz if_dbm} {plot::spectrum $table $option(level)} records_two_tone.png \
         calibration_mc.txt {residual_mv} {plot::histogram $table $option(bin)} records_offset_histogram.png]
     set failed 0
+
+    # the one picture drawn from two records
+    set png [file join $option(out) records_compression.png]
+    if {[catch {
+        set transistor [records::read_table [file join $option(records) compression.txt] {corner rf_dbm gain_db}]
+        set model [records::read_table [file join $option(records) model_p1db.txt] {corner input_dbm gain_db}]
+        plot::render [plot::compression $transistor $model] $png $option(work)
+    } message]} {
+        puts stderr "plot $png: $message"
+        set failed 1
+    } else {
+        puts "plot $png from compression.txt and model_p1db.txt"
+    }
+
     foreach {name columns command png} $plots {
         set path [file join $option(records) $name]
         set png [file join $option(out) $png]

@@ -13,6 +13,7 @@ namespace eval record {
                 iip3_low_dbm iip3_high_dbm iip3_dbm}}
         gain_rf {bench conversion parameter rf_ghz figures {gain_db supply_ma vce_max_v}}
         gain_lo {bench conversion parameter lo_dbm figures {gain_db supply_ma vce_max_v}}
+        compression {bench conversion parameter rf_dbm figures {gain_db supply_ma vce_max_v}}
         s11 {bench input_match parameter {} figures {s11_db s11_worst_ghz quad_ratio}}
     }
 }
@@ -190,6 +191,9 @@ proc record::transistors {kind corners values jobs out table} {
     if {$kind eq "two_tone"} {
         dict set header iip3 [intercept $rows $figures]
     }
+    if {$kind eq "compression"} {
+        dict set header p1db [compression $rows]
+    }
     if {[llength $missed]} {
         dict set header rows_missed [join $missed "; "]
     }
@@ -203,7 +207,7 @@ proc record::transistors {kind corners values jobs out table} {
     return $failures
 }
 
-# IIP3 of a two-tone sweep, the mean of the lower intercepts at the levels where both
+# IIP3 of a two-tone sweep, the mean of the lesser intercepts at the levels where both
 # IM3 products follow the cube law
 proc record::intercept {rows figures} {
     set levels {}
@@ -231,6 +235,15 @@ proc record::intercept {rows figures} {
     set mean [expr {[tcl::mathop::+ {*}$chosen] / [llength $chosen]}]
     return [format "%.2f dBm, the mean of the lower intercepts at %s dBm a tone, which follow the cube law within 0.3 dB/dB (IM3 slopes low/high side between neighbouring levels: %s)" \
         $mean [join $following ", "] $slopes]
+}
+
+proc record::compression {rows} {
+    set good [lsearch -all -inline -exact -index end $rows ok]
+    if {[catch {records::compression_point [lmap row $good {lindex $row 1}] [lmap row $good {lindex $row 2}]} point]} {
+        return "not found: $point"
+    }
+    set small [lindex [lsort -real -index 1 $good] 0]
+    return [format "%.2f dBm available at the input, small-signal gain %s dB at %s dBm" $point [lindex $small 2] [lindex $small 1]]
 }
 
 proc record::missed_rows {log} {
