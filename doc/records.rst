@@ -1,0 +1,286 @@
+Records
+=======
+
+The down-converter holds its conversion gain within 0.5 dB from 8 to 12 GHz at every
+corner, loses less than 0.4 dB when the LO drive falls from 0 to -6 dBm, and keeps the
+delta-port S11 at -12.7 dB or better across the band. Its IIP3 on the transistors is
+-1.05 dBm at typical, 2.4 dB below the model's, and the model's calibration leaves at most
+2.84 mV of IF offset in 1,000 samples. These sweeps are too long for CI. Each is a make
+target of ``mk/records.mk`` that writes a table under ``doc/records/``, whose head gives
+the command, corner, date and source of its runs, and a failed run stays in the table
+as failed and makes the target exit non-zero. Every record below completed without a
+failed run.
+
+"Extracted core" means that ``bq_core`` was simulated as its extracted layout
+(capacitance only) and every other block as its schematic, which is what ``signoff sim``
+does with the configuration's layout key. The record reads this from the netlist of each
+run rather than assuming it. "Model" means ``model/bq_downconverter.sv`` under Icarus
+with the parameter set of the named corner, as written by the model testbench, and a
+refitted parameter set needs ``make model_records`` again. No record
+uses mismatch except the calibration Monte Carlo, which draws its own offsets with a
+fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - make target
+     - runs
+     - corners
+     - source
+     - date (UTC)
+     - main figure
+   * - ``two_tone.txt``
+     - ``record_two_tone``
+     - ``signoff sim signoff/buckle_quad.toml two_tone --at tone_dbm=-33,-30,-27,-24,-21,-18 -j 2``
+     - typical
+     - extracted core
+     - 2026-12-23 17:00
+     - IIP3 -1.05 dBm
+   * - ``gain_rf.txt``
+     - ``record_gain_rf``
+     - ``signoff sim ... conversion --at rf_ghz=8,8.5,9,9.5,10,10.5,11,11.5,12 -j 2``
+     - typical, slow_cold, fast_hot
+     - extracted core
+     - 2026-12-23 15:37
+     - least gain 8.58 dB (slow_cold, 12 GHz)
+   * - ``gain_lo.txt``
+     - ``record_gain_lo``
+     - ``signoff sim ... conversion --at lo_dbm=-6,-4.5,-3,-1.5,0,1.5,3 -j 2``
+     - typical
+     - extracted core
+     - 2026-12-23 17:15
+     - 9.98 dB at -6 dBm of LO
+   * - ``s11.txt``
+     - ``record_s11``
+     - ``signoff sim ... input_match -j 2``
+     - typical, slow_cold, fast_hot
+     - extracted core
+     - 2026-12-23 15:37
+     - worst -12.67 dB (slow_cold, 8.5 GHz)
+   * - ``compression.txt``
+     - ``record_compression``
+     - ``signoff sim ... conversion --at rf_dbm=-30,-20,-17,-14,-12,-10,-8 -j 2``
+     - typical
+     - extracted core
+     - 2026-12-23 17:44
+     - input 1 dB compression -11.63 dBm
+   * - ``model_p1db.txt``
+     - ``record_model_p1db``
+     - Icarus, ``benches/model/tones.sv``, one tone from -40 to 0 dBm
+     - typical
+     - model
+     - 2026-12-23 17:57
+     - input 1 dB compression -13.40 dBm
+   * - ``model_two_tone.txt``
+     - ``record_model_two_tone``
+     - Icarus, ``benches/model/tones.sv``, two tones at the levels of ``two_tone.txt``
+     - typical
+     - model
+     - 2026-12-23 17:57
+     - IIP3 +1.35 dBm
+   * - ``calibration_mc.txt``
+     - ``record_calibration_mc``
+     - Icarus, ``benches/records/calibration_mc.sv`` with ``rtl/bq_sar.sv``, 1,000 samples, seed 1
+     - typical
+     - model
+     - 2026-12-23 17:57
+     - worst residual offset 2.84 mV
+
+``make records`` runs the five transistor records and ``make model_records`` the three on
+the model. ``make plots`` draws the pictures below from the tables alone with
+``tools/plot_records.tcl``, which needs gnuplot (Debian package gnuplot-nox, pngcairo
+terminal). Each picture names its generator, its record and its source at its foot.
+
+Gain against RF
+---------------
+
+The ``conversion`` testbench takes ``rf_ghz`` (default 10) and places the LO 100 MHz below
+it, so the IF stays at 100 MHz. Gain is flat to 0.05 dB from 8 to 10.5 GHz and falls by
+0.16 to 0.33 dB from there to 12 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF, GHz
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+   * - typical, dB
+     - 10.29
+     - 10.30
+     - 10.32
+     - 10.30
+     - 10.11
+   * - slow_cold, dB
+     - 8.87
+     - 8.88
+     - 8.91
+     - 8.86
+     - 8.58
+   * - fast_hot, dB
+     - 11.04
+     - 11.06
+     - 11.07
+     - 11.04
+     - 10.90
+
+The 0.5 GHz points lie between their neighbours (``doc/records/gain_rf.txt``). Supply
+current and the highest Vce do not move with frequency: 10.25, 8.48 and 12.36 mA, and
+1.069, 1.082 and 1.064 V at typical, slow_cold and fast_hot.
+
+.. image:: records_gain_rf.png
+
+Gain against LO drive
+---------------------
+
+The ``conversion`` testbench takes ``lo_dbm`` (default 0), the LO power available into the
+100 ohm differential port. At typical the gain is 9.98, 10.22, 10.32 and 10.35 dB at -6, -3,
+0 and +3 dBm, so the quad is close to full switching at the nominal drive.
+
+.. image:: records_gain_lo.png
+
+S11 against frequency
+---------------------
+
+``input_match`` already sweeps 8 to 12 GHz in 41 points with the LO held, and the record
+reads its ``match.txt`` from each run folder. The worst point of each corner agrees with
+the testbench's own ``s11_db`` figure: -14.27 dB at 8.7 GHz (typical), -12.67 dB at
+8.5 GHz (slow_cold) and -17.19 dB at 8.9 GHz (fast_hot), against the specification's
+-9 dB.
+
+.. image:: records_s11.png
+
+Two-tone intermodulation
+------------------------
+
+``benches/two_tone.sp`` drives the delta port with two generators in series behind 50 ohm
+at 10.00 and 10.05 GHz, ``tone_dbm`` each (default -25), with the LO at 9.9 GHz and
+0 dBm. The run lasts 60 ns and its post script reads the last 40 ns, which hold whole
+periods of the tones at 100 and 150 MHz and of the IM3 products at 50 and 200 MHz. The
+IIP3 at each level is the lesser of the two sides' intercepts from ``twotone::iip3``, and
+the record's IIP3 is its mean over the levels where both IM3 products grow at 3 dB/dB
+within 0.3 with each neighbouring level (``records::cube_law``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - dBm a tone
+     - -33
+     - -30
+     - -27
+     - -24
+     - -21
+     - -18
+   * - IF tones, dBm
+     - -22.7
+     - -19.7
+     - -16.7
+     - -13.8
+     - -10.9
+     - -8.3
+   * - IM3 at 50 MHz, dBm
+     - -89.1
+     - -79.0
+     - -69.2
+     - -59.6
+     - -49.7
+     - -39.1
+   * - IIP3 at this level, transistors, dBm
+     - -0.49
+     - -0.76
+     - -0.93
+     - -1.17
+     - -1.65
+     - -2.59
+   * - IIP3 at this level, model, dBm
+     - 1.42
+     - 1.40
+     - 1.34
+     - 1.23
+     - 1.02
+     - -7.11
+
+On the transistors the IM3 slopes between neighbouring levels are 3.1 to 3.5 dB/dB, so
+the intercept falls slowly as the level rises, and only -27 and -24 dBm meet the 0.3
+tolerance on both sides. At -33 dBm the IM3 product lies only 5 dB above the empty line
+at 25 MHz (-94 dBm), which sets the floor of these runs. The IIP3 of -1.05 dBm meets the specification's -8 dBm and
+its stretch of -4 dBm. The model gives +1.35 dBm over -33 to -24 dBm, where its IM3
+follows the cube law within 0.12 dB/dB, because its third-order term is the input pair's
+alone. At -18 dBm a tone the model's drive passes the end of its fitted input span, and
+its IM3 jumps by 8 dB/dB.
+
+.. image:: records_two_tone.png
+
+The spectrum is of the -24 dBm run (``doc/records/two_tone_spectrum.txt`` holds every
+level).
+
+Compression
+-----------
+
+The ``conversion`` testbench takes ``rf_dbm`` (default -30). On the transistors the gain
+falls from 10.32 dB at -30 dBm to 9.47 dB at -12 dBm and 8.68 dB at -10 dBm, an input
+1 dB compression point of -11.63 dBm, with the highest Vce rising to 1.20 V at -8 dBm. The
+model compresses at -13.40 dBm, and above it the output holds near -2.8 dBm. Its input
+current is held at the ends of the fitted span of the emitter drive (``INPUT_SPAN_V``,
+80 mV), which a single tone reaches at about -15 dBm, so the model's compression marks
+the end of its fitted range rather than the circuit's. The model is therefore used for
+levels up to about -17 dBm, where its gain lies within 0.12 dB of the transistors'.
+
+.. image:: records_compression.png
+
+Calibration Monte Carlo
+-----------------------
+
+``benches/records/calibration_mc.sv`` places 1,000 copies of the model, each with its own
+SAR (``rtl/bq_sar.sv``) and its own drawn offsets, in one Icarus run. The LO runs at 1 GHz
+and 0 dBm, ``rst`` is released between clock edges, and the offset is the mean of
+``ifp`` - ``ifn`` over 20 ns starting 20 ns after ``done``, as in the ``calibration``
+testbench. ``tools/record_model.tcl`` draws the offsets with Tcl's own generator:
+
+- Offset before trim, normal with a mean of 1.40 mV and a sigma of 2.72 mV (seed 1), from
+  the 18 signed ``offset_before_signed_mv`` values of the calibration row in a whole
+  ``signoff run signoff/buckle_quad.toml`` (three corners, six samples each, fixed seeds,
+  extracted core), the run whose 0.13 to 6.87 mV is in the project's results table.
+- Comparator offset, normal with a mean of 0 and a sigma of 0.774 mV (seed 2), the widest
+  of the three corners of ``comparator_cm`` (12 samples, seed 1, schematic), as given in
+  the design notes under "Comparator offset from the length spread".
+
+The trim step is the typical parameter set's 0.973 mV. The residual offset has a mean of
+0.47 mV and a sigma of 0.81 mV, the worst sample leaves 2.84 mV, and no sample exceeds the
+specification's 8 mV. Every sample set ``done`` at the ninth clock edge after release. The
+run took 2.5 minutes.
+
+.. image:: records_offset_histogram.png
+
+Run times
+---------
+
+Times are per run on this machine with two runs at once, from the run folders' file
+times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - typical, min
+     - slow_cold, min
+     - fast_hot, min
+   * - ``conversion`` (40 ns)
+     - 1.6 to 2.6
+     - 2.2 to 3.0
+     - 2.2 to 2.8
+   * - ``two_tone`` (60 ns)
+     - 2.9 to 3.3
+     -
+     -
+   * - ``input_match``
+     - under 0.1
+     - under 0.1
+     - under 0.1
+
+A ``conversion`` run alone took 1.7 minutes at typical. The whole ``record_gain_rf`` took
+33 minutes of wall time, ``record_two_tone`` 9.4, ``record_gain_lo`` 9.2 and
+``record_compression`` 9.4. The model's power sweep took 10 s and its two-tone 6 s.
