@@ -291,3 +291,14 @@ so the LO couples into the held load nodes unequally, which a balanced quad does
 The run now drives a 20 uA test current at 10 GHz into the emitter nodes in antiphase and
 reads the 100 MHz IF current against the held-quad AC transfer of the same current
 (``input_ac.sp``), which gives 0.995 at every corner.
+
+Calibration run time after the reset synchronizer
+-------------------------------------------------
+
+The synchronizer moves ``done`` two clock cycles later, so each calibration run
+simulates 100 ns more of the 1 GHz LO. In the whole run of commit f7f5ed0 the longest
+calibration run took 4.5 minutes (slow_cold) against a budget of 4, with two simulations
+outside CI sharing the 8 cores in its first minutes. The budget is not met in that run.
+The release at 110 ns is kept, because the offset before trim is read over the 40 LO
+periods ahead of it, and the run time is left as it is until a run on an idle machine
+shows whether the miss remains.

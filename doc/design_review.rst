@@ -7,8 +7,7 @@ was corrected before the first circuit. A second reading of the corrected plan g
 and R13. The first cut was then read as netlists and waveforms and run again outside CI,
 which gave R14 to R18, and a reading of the plan revised for them gave R19 to R22. A
 crossing run gave R23. The last column names the test or run that covers the finding
-now. A finding marked pending has no covering run yet, and its row stands in
-``signoff/pending``.
+now.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +31,8 @@ now. A finding marked pending has no covering run yet, and its row stands in
        limit.
      - serious
      - The flow is budgeted at under 5 minutes and its bench sets ``minutes``.
-     - ``sar_flow``, which prints its elapsed time (60 s on one thread outside CI)
-       beside its slack and violation figures.
+     - ``sar_flow``, which prints its elapsed time beside its slack and violation
+       figures (61 s on one thread in the whole run of commit f7f5ed0).
    * - R3
      - Planted faults rerun whole rows last, and the isolation row had no corners.
      - serious

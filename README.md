@@ -20,14 +20,18 @@ by a StrongARM comparator that senses the IF outputs through an RC low-pass.
 
 ## Results
 
-Figures are from the whole `.ci/run` on a clean clone of commit 944300a on 2026-12-23,
-with an empty HOME, which ran `signoff run` on `signoff/bq_core.toml` (`SIGNOFF PASS`)
-and on `signoff/buckle_quad.toml` (`SIGNOFF OPEN`). It took 12 min 7 s of wall time on 8
-cores (84 core-minutes), against a target of 30 minutes. Its longest runs were 2.9
-minutes for calibration and 4.6 for the chain. In the column "from", "extracted core"
-means that `bq_core` was simulated as its extracted layout (capacitance only) and every
-other block as its schematic, which `signoff` reports as "met on the schematic".
-Mismatch rows use fixed seeds.
+Figures are from the whole `.ci/run` on a clean clone of commit f7f5ed0 on 2026-12-23,
+with an empty HOME, which ran `signoff run` on `signoff/bq_core.toml` and on
+`signoff/buckle_quad.toml`, and both ended `SIGNOFF PASS`. It took 24 min 23 s of wall
+time on 8 cores, against a target of 30 minutes; two record simulations outside CI
+shared the machine during its first 8 minutes. Its longest runs were 4.5 minutes for
+calibration (slow_cold), over the 4-minute budget of a calibration run since the reset
+synchronizer added two clock cycles, 6.0 for the chain (slow_cold) and 3.2 for the model
+testbench. In the column "from", "extracted core" means that `bq_core` was simulated as
+its extracted layout (capacitance only) and every other block as its schematic, which
+`signoff` reports as "met on the schematic". "Model" means the real-number model fitted
+at the same corner in the same run. Mismatch rows use fixed seeds. `doc/datasheet.rst`
+gives the same table with the curves.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
@@ -36,32 +40,35 @@ Mismatch rows use fixed seeds.
 | lo_isolation | at least 30 dB | 89.7 dB | typical, LO at 12 GHz, sample 1 | extracted core | met |
 | supply_current | at most 16 mA | 10.25 mA | typical | extracted core | met |
 | vce_max | at most 1.5 V | 1.082 V | slow_cold | extracted core | met |
-| offset | at most 8 mV | 2.23 mV | typical, sample 2 | extracted core | met |
-| calibration_cycles | at most 10 | 7 | every corner and sample | extracted core | met |
+| offset | at most 8 mV | 2.28 mV | typical, sample 2 | extracted core | met |
+| calibration_cycles | at most 10 | 9 | every corner and sample | extracted core | met |
 | offset_before_trim | reported | 0.13 to 6.87 mV | 18 samples | extracted core | reported |
 | function_typical | at least 6 dB | 10.34 dB | typical | extracted core | met |
 | function | at least 6 dB | 8.93 dB | slow_cold | extracted core | met |
 | startup | at least 0.5 mA | 0.826 mA | slow_cold, 1 us ramp | extracted core | met |
 | bias_stability | at most 1000 ns | 128 ns | slow_cold | extracted core | met |
-| iip3 | at least -8 dBm | not measured | | model | pending (model not built) |
-| model_agreement | at most 0.5 dB | not measured | | model | pending (model not built) |
-| sar_bench, sar_reset | 0 failures, 0 unknown outputs | not measured | | logic | pending (SAR bench not built) |
-| sar_setup_slack, sar_hold_slack, sar_violations | at least 0 ns, 0 violations | not measured | | logic | pending (SAR flow not built) |
+| iip3 | at least -8 dBm | +0.09 dBm | slow_cold | model | met |
+| model_agreement | at most 0.5 dB | 0.052 dB | slow_cold | model and extracted core | met |
+| sar_bench | 0 failures | 0 of 300 calibrations | one run | logic and model | met |
+| sar_reset | 0 unknown outputs | 0 | one run | logic and model | met |
+| sar_setup_slack | at least 0 ns | 3.49 ns | slow Liberty corner, 5% derate | routed SAR | met |
+| sar_hold_slack | at least 0 ns | 0.139 ns | fast Liberty corner, 5% derate | routed SAR | met |
+| sar_violations | 0 | 0 | one run | routed SAR | met |
 | nf_dsb (stretch) | at most 14 dB | 6.51 dB, an estimate from .noise with the LO frozen | fast_hot | extracted core | met |
-| iip3_stretch (stretch) | at least -4 dBm | not measured | | model | pending (model not built) |
+| iip3_stretch (stretch) | at least -4 dBm | +0.09 dBm | slow_cold | model | met |
 
 `signoff/buckle_quad.toml` adds four rows of its own for cases found in review.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| offset_signed | -8 to 8 mV | -0.85 to 2.23 mV | typical | extracted core | met |
+| offset_signed | -8 to 8 mV | -0.86 to 2.28 mV | typical | extracted core | met |
 | chain_offset | at most 8 mV | 0.66 mV | fast_hot | extracted core | met |
-| chain_cycles | at most 10 | 7, and 6 at fast_hot | every corner | extracted core | met |
+| chain_cycles | at most 10 | 9, and 8 at fast_hot | every corner | extracted core | met |
 | sink_margin | at least 0.1 V | 0.180 V | slow_cold | extracted core | met |
 
-The chain releases `rst` at a rising clock edge, and at fast_hot the SAR started one
-cycle early (6 cycles, 7 elsewhere). The SAR has no reset synchronizer yet, which is
-finding R23 of the design review and stands pending with the SAR's own bench.
+The chain releases `rst` on a rising clock edge, and the reset synchronizer takes that
+edge at fast_hot, so the count there is one lower. Each corner's chain run ends at code
+31, as calibration does at typical without mismatch (`doc/sar.rst`).
 
 `signoff/bq_core.toml` signs off the drawn core alone: DRC and LVS passed, and its rows
 were met at every corner on the extracted layout.
@@ -72,10 +79,11 @@ were met at every corner on the extracted layout.
 | core_node | at most 80 fF | 66.7 fF | fast_hot | met |
 | core_pairs | at most 2 fF | 1.06 fF (loadp, loadn) | every corner | met |
 
-Both planted faults were caught: `tests/faults/coupling_cap_digit.patch` by the s11 row
-and `tests/faults/degeneration_strap.patch` by the core's LVS. The model, the SAR's own
-bench and flow, the two other planted faults, the two-tone record and the datasheet are
-not built yet and stand in `signoff/pending`.
+All four planted faults were caught: `tests/faults/coupling_cap_digit.patch` by the s11
+row, `tests/faults/lo_coupling_cap_digit.patch` by model_agreement,
+`tests/faults/sar_keep_polarity.patch` by sar_bench, and
+`tests/faults/degeneration_strap.patch` by the core's LVS. The records too long for CI
+are in `doc/records.rst`.
 
 ## Ports of bq_downconverter
 
