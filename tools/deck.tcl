@@ -15,6 +15,14 @@ proc deck::figures {log} {
     return $figures
 }
 
+# the first line by which an ngspice log says that the run failed, or ""
+proc deck::failure {log} {
+    if {[regexp -line {^(Error.*|.*Timestep too small.*|.*simulation\(s\) aborted.*)$} $log line]} {
+        return $line
+    }
+    return ""
+}
+
 # one batch run in its folder, which fails on an error that ngspice only prints
 proc deck::ngspice {folder deck} {
     set log [file join $folder [file rootname [file tail $deck]].log]
@@ -25,7 +33,8 @@ proc deck::ngspice {folder deck} {
     if {$failed} {
         error "ngspice failed on $deck, see $log"
     }
-    if {[regexp -line {^(Error.*|.*Timestep too small.*|.*simulation\(s\) aborted.*)$} $text line]} {
+    set line [failure $text]
+    if {$line ne ""} {
         error "ngspice reported '$line' on $deck, see $log"
     }
     set figures [figures $text]

@@ -289,7 +289,8 @@ proc records::run_figures {folder names} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^(Error.*|.*Timestep too small.*|.*simulation\(s\) aborted.*)$} $text line]} {
+    set line [deck::failure $text]
+    if {$line ne ""} {
         error "run folder $folder: ngspice reported '[string trim $line]'"
     }
     set post [file join $folder post.log]
