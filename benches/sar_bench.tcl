@@ -10,7 +10,8 @@ file mkdir $folder
 set sources [list \
     [file join $root model corners typical.sv] \
     [file join $root model bq_downconverter.sv] \
-    [file join $root rtl bq_sar.sv]]
+    [file join $root rtl bq_sar.sv] \
+    [file join $root rtl bq_iq_sar.sv]]
 
 proc fail {message} {
     puts stderr $message
@@ -55,7 +56,8 @@ proc run {name figure} {
     return $value
 }
 
-set failures [run sar_bench failures]
-set unknown [run reset_test unknown_outputs]
+# the single SAR and the pair of the IQ down-converter
+set failures [expr {[run sar_bench failures] + [run iq_sar_bench failures]}]
+set unknown [expr {[run reset_test unknown_outputs] + [run iq_reset_test unknown_outputs]}]
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"

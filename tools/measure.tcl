@@ -154,6 +154,99 @@ proc measure::nf_dsb_db {output_density rload gain_db} {
     return [wave::db10 [expr {1.0 + $output_density / $rload / $source}]]
 }
 
+# quadrature of two paths
+# Phase of Q against I wrapped to (-180, 180], amplitude ratio of Q over I in dB, the
+# sideband (+1 where Q leads I, -1 where it lags) and the phase error from exactly 90
+# degrees on that side. Swapping I and Q, or moving the RF below the LO, flips the sign of
+# both the sideband and the error.
+proc measure::Relation {i_amplitude i_phase q_amplitude q_phase} {
+    if {$i_amplitude <= 0 || $q_amplitude <= 0} {
+        error "no tone on the I or Q path (amplitudes $i_amplitude and $q_amplitude)"
+    }
+    set phase [expr {fmod($q_phase - $i_phase, 360.0)}]
+    if {$phase > 180.0} {
+        set phase [expr {$phase - 360.0}]
+    } elseif {$phase <= -180.0} {
+        set phase [expr {$phase + 360.0}]
+    }
+    if {$phase == 0.0 || abs($phase) == 180.0} {
+        error "I and Q are in phase or antiphase ($phase degrees), so no sideband can be read"
+    }
+    set sideband [expr {$phase > 0 ? 1 : -1}]
+    return [dict create i_amplitude $i_amplitude q_amplitude $q_amplitude \
+        ratio_db [wave::db20 [expr {double($q_amplitude) / $i_amplitude}]] \
+        phase_deg $phase sideband $sideband error_deg [expr {$phase - 90.0 * $sideband}]]
+}
+
+# IF tones of both paths over the window, each the difference of its outputs
+proc measure::iq_relation {time ip in qp qn if_hz start stop} {
+    lassign [wave::tone $time [Difference $ip $in] $if_hz $start $stop] i_amplitude i_phase
+    lassign [wave::tone $time [Difference $qp $qn] $if_hz $start $stop] q_amplitude q_phase
+    return [Relation $i_amplitude $i_phase $q_amplitude $q_phase]
+}
+
+# phasors of both paths from .ac, each already differential
+proc measure::phasor_relation {i_re i_im q_re q_im} {
+    foreach value [list $i_re $i_im $q_re $q_im] {
+        if {![wave::number $value]} {
+            error "phasor part $value is not a number"
+        }
+    }
+    set degrees [expr {180.0 / acos(-1)}]
+    return [Relation [expr {hypot($i_re, $i_im)}] [expr {atan2($i_im, $i_re) * $degrees}] \
+        [expr {hypot($q_re, $q_im)}] [expr {atan2($q_im, $q_re) * $degrees}]]
+}
+
+# worst quadrature over a sweep
+# Largest magnitudes of phase error and amplitude ratio over the points of an .ac sweep,
+# each with its frequency. Every point must read the same sideband.
+proc measure::quadrature_worst {frequency i_re i_im q_re q_im} {
+    if {[llength $frequency] == 0} {
+        error "no points in the quadrature sweep"
+    }
+    foreach list [list $i_re $i_im $q_re $q_im] {
+        if {[llength $list] != [llength $frequency]} {
+            error "quadrature sweep columns of unequal length"
+        }
+    }
+    set errors {}
+    set ratios {}
+    set sidebands {}
+    foreach a $i_re b $i_im c $q_re d $q_im {
+        set relation [phasor_relation $a $b $c $d]
+        lappend errors [expr {abs([dict get $relation error_deg])}]
+        lappend ratios [expr {abs([dict get $relation ratio_db])}]
+        lappend sidebands [dict get $relation sideband]
+    }
+    if {[llength [lsort -unique $sidebands]] != 1} {
+        error "the sideband changes within the sweep"
+    }
+    lassign [wave::worst $errors max] error error_index
+    lassign [wave::worst $ratios max] ratio ratio_index
+    return [dict create error_deg $error error_hz [lindex $frequency $error_index] \
+        ratio_db $ratio ratio_hz [lindex $frequency $ratio_index] sideband [lindex $sidebands 0]]
+}
+
+# image rejection
+# Wanted over image power after an ideal 90 degree combiner of the two IF outputs, from
+# the gain ratio g of Q against I and the phase error e:
+# (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2).
+proc measure::irr_db {ratio_db error_deg} {
+    foreach value [list $ratio_db $error_deg] {
+        if {![wave::number $value]} {
+            error "image rejection needs numbers, not $value"
+        }
+    }
+    set gain [expr {10.0 ** ($ratio_db / 20.0)}]
+    set cosine [expr {cos($error_deg * acos(-1) / 180.0)}]
+    set wanted [expr {1.0 + 2.0 * $gain * $cosine + $gain ** 2}]
+    set image [expr {1.0 - 2.0 * $gain * $cosine + $gain ** 2}]
+    if {$image <= 0} {
+        error "no image left to reject (ratio $ratio_db dB, error $error_deg degrees)"
+    }
+    return [wave::db10 [expr {$wanted / $image}]]
+}
+
 proc measure::report {name value} {
     if {![wave::number $value]} {
         error "figure $name is not a number: $value"

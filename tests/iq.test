@@ -1,0 +1,194 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools measure.tcl]
+
+configure -tmpdir [file join $root build tests]
+file mkdir [temporaryDirectory]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc grid {stop points} {
+    set time {}
+    for {set i 0} {$i <= $points} {incr i} {
+        lappend time [expr {$stop * $i / double($points)}]
+    }
+    return $time
+}
+
+# mixer outputs
+# Each path is the RF tone times its LO, so the IF carries the sideband as a real mixer
+# does, with the sum term left in. The Q LO lags I by 90 degrees less the error, and the
+# Q path has the given gain over I.
+proc paths {rf_hz lo_hz error_deg ratio_db} {
+    set time [grid 20e-9 16000]
+    set pi [expr {acos(-1)}]
+    set lag [expr {(90.0 - $error_deg) * $pi / 180.0}]
+    set gain [expr {10.0 ** ($ratio_db / 20.0)}]
+    set ip {}; set in {}; set qp {}; set qn {}
+    foreach t $time {
+        set rf [expr {0.1 * cos(2 * $pi * $rf_hz * $t)}]
+        set i [expr {$rf * cos(2 * $pi * $lo_hz * $t)}]
+        set q [expr {$gain * $rf * cos(2 * $pi * $lo_hz * $t - $lag)}]
+        lappend ip [expr {1.2 + $i / 2}]
+        lappend in [expr {1.2 - $i / 2}]
+        lappend qp [expr {1.2 + $q / 2}]
+        lappend qn [expr {1.2 - $q / 2}]
+    }
+    return [list $time $ip $in $qp $qn]
+}
+
+proc relation {rf_hz lo_hz error_deg ratio_db {swap 0}} {
+    lassign [paths $rf_hz $lo_hz $error_deg $ratio_db] time ip in qp qn
+    if {$swap} {
+        return [measure::iq_relation $time $qp $qn $ip $in 100e6 0 20e-9]
+    }
+    return [measure::iq_relation $time $ip $in $qp $qn 100e6 0 20e-9]
+}
+
+proc irr {relation} {
+    measure::irr_db [dict get $relation ratio_db] [dict get $relation error_deg]
+}
+
+test irr-phase {a 1.0 degree phase error alone reads 41.2 dB} -body {
+    set relation [relation 10.0e9 9.9e9 1.0 0.0]
+    list [near [irr $relation] 41.2 0.1] [near [dict get $relation ratio_db] 0.0 0.01]
+} -result {1 1}
+
+test irr-gain {a 0.1 dB gain error alone reads 44.8 dB} -body {
+    set relation [relation 10.0e9 9.9e9 0.0 0.1]
+    list [near [irr $relation] 44.8 0.1] [near [dict get $relation ratio_db] 0.1 0.01] \
+        [near [dict get $relation error_deg] 0.0 0.05]
+} -result {1 1 1}
+
+test irr-factor-two {twice the phase error costs 6 dB} -body {
+    set one [irr [relation 10.0e9 9.9e9 1.0 0.0]]
+    set two [irr [relation 10.0e9 9.9e9 2.0 0.0]]
+    near [expr {$one - $two}] 6.02 0.1
+} -result 1
+
+test irr-formula {the closed form for 1 degree and 0.1 dB alone} -body {
+    list [format %.2f [measure::irr_db 0.0 1.0]] [format %.2f [measure::irr_db 0.1 0.0]] \
+        [format %.2f [measure::irr_db -0.1 0.0]] [format %.2f [measure::irr_db 0.0 -1.0]]
+} -result {41.18 44.80 44.80 41.18}
+
+test relation-upper {the RF above the LO reads Q leading I, with the error's sign} -body {
+    set relation [relation 10.0e9 9.9e9 1.0 0.0]
+    list [dict get $relation sideband] [near [dict get $relation error_deg] -1.0 0.05] \
+        [near [dict get $relation phase_deg] 89.0 0.05]
+} -result {1 1 1}
+
+test relation-lower {the RF below the LO flips the sideband and the error} -body {
+    set relation [relation 9.8e9 9.9e9 1.0 0.0]
+    list [dict get $relation sideband] [near [dict get $relation error_deg] 1.0 0.05]
+} -result {-1 1}
+
+test relation-swapped {I and Q swapped flip the sideband and the error} -body {
+    set relation [relation 10.0e9 9.9e9 1.0 0.0 1]
+    list [dict get $relation sideband] [near [dict get $relation error_deg] 1.0 0.05] \
+        [near [dict get $relation ratio_db] 0.0 0.01]
+} -result {-1 1 1}
+
+test relation-swapped-gain {I and Q swapped turn the gain ratio over} -body {
+    set relation [relation 10.0e9 9.9e9 0.0 0.5 1]
+    near [dict get $relation ratio_db] -0.5 0.01
+} -result 1
+
+test relation-in-phase {I and Q in phase have no sideband and fail} -body {
+    measure::phasor_relation 1.0 0.0 0.5 0.0
+} -returnCodes error -match glob -result {*in phase or antiphase*}
+
+test relation-silent-q {a silent Q path fails} -body {
+    lassign [paths 10.0e9 9.9e9 0.0 0.0] time ip in qp qn
+    measure::iq_relation $time $ip $in $qp $qp 100e6 0 20e-9
+} -returnCodes error -match glob -result {*no tone on the I or Q path*}
+
+test phasor-known {phasors 91 degrees apart read a 1 degree error} -body {
+    set pi [expr {acos(-1)}]
+    set relation [measure::phasor_relation 0.2 0.0 [expr {0.2 * cos(91 * $pi / 180)}] \
+        [expr {0.2 * sin(91 * $pi / 180)}]]
+    list [dict get $relation sideband] [near [dict get $relation error_deg] 1.0 1e-9]
+} -result {1 1}
+
+test phasor-wrap {phases either side of 180 degrees wrap into one turn} -body {
+    set pi [expr {acos(-1)}]
+    set relation [measure::phasor_relation [expr {cos(170 * $pi / 180)}] [expr {sin(170 * $pi / 180)}] \
+        [expr {cos(-100 * $pi / 180)}] [expr {sin(-100 * $pi / 180)}]]
+    list [dict get $relation sideband] [near [dict get $relation phase_deg] 90.0 1e-9]
+} -result {1 1}
+
+test phasor-garbled {a phasor part that is not a number fails} -body {
+    measure::phasor_relation 0.2 nan 0.0 0.2
+} -returnCodes error -match glob -result {*not a number*}
+
+# sweeps for the worst quadrature, the worst point first and then last
+proc sweep {errors ratios} {
+    set pi [expr {acos(-1)}]
+    set frequency {}; set i_re {}; set i_im {}; set q_re {}; set q_im {}
+    set f 8e9
+    foreach error $errors ratio $ratios {
+        set gain [expr {0.3 * 10.0 ** ($ratio / 20.0)}]
+        set angle [expr {(90.0 + $error) * $pi / 180.0}]
+        lappend frequency $f
+        lappend i_re 0.3
+        lappend i_im 0.0
+        lappend q_re [expr {$gain * cos($angle)}]
+        lappend q_im [expr {$gain * sin($angle)}]
+        set f [expr {$f + 1e9}]
+    }
+    return [measure::quadrature_worst $frequency $i_re $i_im $q_re $q_im]
+}
+
+test quadrature-worst-orders {the largest error and ratio are found in either order} -body {
+    set first [sweep {-0.8 0.2 0.5} {0.05 -0.02 0.01}]
+    set last [sweep {0.2 0.5 -0.8} {0.01 -0.02 0.05}]
+    list [format %.3f [dict get $first error_deg]] [format %.0e [dict get $first error_hz]] \
+        [format %.3f [dict get $first ratio_db]] [format %.3f [dict get $last error_deg]] \
+        [format %.0e [dict get $last error_hz]] [format %.3f [dict get $last ratio_db]] \
+        [format %.0e [dict get $last ratio_hz]]
+} -result {0.800 8e+09 0.050 0.800 1e+10 0.050 1e+10}
+
+test quadrature-worst-magnitude {a negative error outweighs a smaller positive one} -body {
+    format %.3f [dict get [sweep {0.3 -0.6} {0.0 0.0}] error_deg]
+} -result 0.600
+
+test quadrature-sideband-change {a sweep whose sideband turns over fails} -body {
+    sweep {0.1 -179.0} {0.0 0.0}
+} -returnCodes error -match glob -result {*sideband changes*}
+
+test quadrature-unequal {columns of unequal length fail} -body {
+    measure::quadrature_worst {8e9 9e9} {0.3 0.3} {0 0} {0} {0.3 0.3}
+} -returnCodes error -match glob -result {*unequal length*}
+
+test quadrature-empty {an empty sweep fails} -body {
+    measure::quadrature_worst {} {} {} {} {}
+} -returnCodes error -match glob -result {*no points*}
+
+# worst of the two paths, as the chain picks them
+test paths-lesser-gain-orders {the lesser path gain is found in either order} -body {
+    list [wave::worst {8.41 7.96} min] [wave::worst {7.96 8.41} min]
+} -result {{7.96 1} {7.96 0}}
+
+test paths-larger-offset-orders {the larger path offset is found in either order} -body {
+    list [wave::worst {0.84 2.61} max] [wave::worst {2.61 0.84} max]
+} -result {{2.61 1} {2.61 0}}
+
+# waveforms as the chain writes them
+test wave-missing-column {a waveform without the Q outputs fails} -body {
+    set path [makeFile "time v(ifip) v(ifin)\n0 1.2 1.2\n1e-9 1.2 1.2\n2e-9 1.2 1.2\n" iq_short.txt]
+    wave::column [wave::read $path] v(ifqp)
+} -returnCodes error -match glob -result {*has no column v(ifqp)*}
+
+test wave-garbled {a nan in the Q output fails} -body {
+    set path [makeFile "time v(ifip) v(ifqp)\n0 1.2 1.2\n1e-9 1.2 nan\n2e-9 1.2 1.2\n" iq_nan.txt]
+    wave::read $path
+} -returnCodes error -match glob -result {*not a number: nan*}
+
+test wave-missing {a missing waveform fails} -body {
+    wave::read [file join [temporaryDirectory] iq_absent.txt]
+} -returnCodes error -match glob -result {*is missing*}
+
+cleanupTests
