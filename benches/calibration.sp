@@ -24,11 +24,11 @@ rlon losourcen lon 50
 xloadp ifp ifmid 0 rsil w=2u l=13.2u
 xloadn ifn ifmid 0 rsil w=2u l=13.2u
 
-* 20 MHz clock and reset, released at 110 ns between clock edges, 110 ns after the lo
-* is applied
-vclock clocksource 0 pulse(0 {vlogic} 0 100p 100p 24.9n 50n)
+* 20 MHz clock and reset, released at 101 ns, 4 ns ahead of a rising clock edge and
+* 101 ns after the lo is applied, so the synchronizer takes the release at once
+vclock clocksource 0 pulse(0 {vlogic} 5n 100p 100p 24.9n 50n)
 xclock clk clocksource vlogic 0 sg13g2_buf_1
-vreset resetsource 0 pwl(0 {vlogic} 110n {vlogic} 110.1n 0)
+vreset resetsource 0 pwl(0 {vlogic} 101n {vlogic} 101.1n 0)
 xreset rst resetsource vlogic 0 sg13g2_buf_1
 
 xsar clk rst cmp trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk done vlogic 0 bq_sar_cosim
@@ -37,11 +37,15 @@ xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlog
 .save v(ifp) v(ifn) v(clk) v(rst) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 wherever an xspice device is present, and the sar's bridges are.
+* 2 takes a quarter off the newton iterations and reads the offsets within 0.4 mV of a
+* run at reltol 1e-4, where 7 moved them by 0.8 mV at fast_hot.
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 * run to done, then for the settling and measuring window
 stop when v(done) > $&threshold
-tran 10p 1u 0 1n
+tran 100p 1u 0 1n
 let finish = time[length(time) - 1] + 40e-9
 delete all
 stop when time > $&finish

@@ -302,3 +302,19 @@ outside CI sharing the 8 cores in its first minutes. The budget is not met in th
 The release at 110 ns is kept, because the offset before trim is read over the 40 LO
 periods ahead of it, and the run time is left as it is until a run on an idle machine
 shows whether the miss remains.
+
+Calibration time step held by the SAR's bridges
+-----------------------------------------------
+
+The calibration runs took 20 to 60% more time points than their LO alone needs, and a
+larger ``trtol`` changed nothing. ngspice sets ``trtol`` to 1 in every run that holds an
+XSPICE device, and the SAR's bridges are XSPICE devices, so the truncation error was held
+seven times tighter than in the other benches. The deck now sets ``xtrtol`` to 2, starts
+its time step at 100 ps and releases ``rst`` at 101 ns, 4 ns ahead of a clock edge. On
+two mismatch samples at fast_hot (``signoff sim signoff/buckle_quad.toml calibration
+--corner fast_hot --samples 2``, extracted ``bq_core``) the Newton iterations fell from
+99,000 to 73,000 a run. Against a run at reltol 1e-4 the offsets after trim read
+within 0.37 mV (0.16 mV before the change) and the offsets before trim within 0.37 mV.
+``xtrtol`` 7 took half the iterations away but moved the offsets by 0.8 mV and the
+chain's gain by 0.16 dB, and the trapezoidal rule with ``xtrtol`` 7 stopped at fast_hot
+on a time step too small, so neither is used. The chain keeps its own settings.
