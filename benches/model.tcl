@@ -11,8 +11,16 @@ set blocks [file join $root benches model]
 set pi [expr {acos(-1)}]
 
 # fit settings
+# The polynomial spans give the small-signal slope and cubic, and the limiters are fitted
+# to the whole sweep around them. The followers saturate harder than the input pair, so
+# their limiter has the higher order.
 set input_span_v 0.08
-set input_order 5
+set follower_span_v 0.2
+set polynomial_order 5
+set input_order 2
+set follower_order 4
+set knee_bounds {0.02 2.0}
+set limiter_error_limit 0.05
 set quad_scale_bounds {0.005 0.5}
 set step_ps 1
 
@@ -115,13 +123,18 @@ if {[catch {
     set current [lmap p [modelfit::column $sweep current_p] n [modelfit::column $sweep current_n] {
         expr {($p - $n) / 2.0}
     }]
-    lassign [modelfit::within $drive $current $input_span_v] drive current
-    set input [modelfit::odd_polynomial $drive $current $input_order]
-    lassign $input input_a1 input_a3 input_a5
+    set input [modelfit::odd_polynomial {*}[modelfit::within $drive $current $input_span_v] $polynomial_order]
+    lassign $input input_a1 input_a3
     if {$input_a1 <= 0 || $input_a3 >= 0} {
         error "input pair fit $input is not a compressing transfer"
     }
-    measure::report input_fit_error [modelfit::odd_residual $input $drive $current]
+    lassign [modelfit::limiter_fit $drive $current $input_a1 $input_a3 $input_order {*}$knee_bounds] \
+        input_slope input_knee
+    set input_error [modelfit::limiter_residual $input_a1 $input_a3 $input_slope $input_knee $input_order $drive $current]
+    if {$input_error > $limiter_error_limit} {
+        error "input pair limiter misses its sweep by [format %.3f $input_error] of full scale"
+    }
+    measure::report input_fit_error $input_error
 
     # rf transfer against a matched port at half the generator voltage
     set transfer [block input_ac]
@@ -165,6 +178,27 @@ if {[catch {
     set offset_mv [figure $loads offset_mv]
     set trim_step_mv [expr {([figure $loads code_low_mv] - [figure $loads code_high_mv]) / 63.0}]
 
+    # followers, as a shape of unit slope under the small-signal gain of the loads run
+    block follower_dc
+    set sweep [modelfit::read_sweep [file join $folder follower_dc.txt] v-sweep]
+    set load [modelfit::column $sweep load]
+    set output [modelfit::column $sweep output]
+    set follower [modelfit::odd_polynomial {*}[modelfit::within $load $output $follower_span_v] $polynomial_order]
+    lassign $follower follower_dc_gain follower_a3
+    if {$follower_dc_gain <= 0 || $follower_a3 >= 0} {
+        error "follower fit $follower is not a compressing transfer"
+    }
+    set follower_a3 [expr {$follower_a3 / $follower_dc_gain}]
+    set shape [lmap value $output {expr {$value / $follower_dc_gain}}]
+    lassign [modelfit::limiter_fit $load $shape 1.0 $follower_a3 $follower_order {*}$knee_bounds] \
+        follower_slope follower_knee
+    set follower_error [modelfit::limiter_residual 1.0 $follower_a3 $follower_slope $follower_knee $follower_order $load $shape]
+    if {$follower_error > $limiter_error_limit} {
+        error "follower limiter misses its sweep by [format %.3f $follower_error] of full scale"
+    }
+    measure::report follower_fit_error $follower_error
+    measure::report follower_dc_gain $follower_dc_gain
+
     # comparator, at this corner's if common mode
     set comparator [block comparator [list {^\.param vcm = .*$} ".param vcm = $if_common_v"]]
     if {[figure $comparator delay_errors] != 0} {
@@ -182,16 +216,18 @@ if {[catch {
 
     # parameter package of this corner
     set parameters [list \
-        INPUT_A1_S $input_a1 INPUT_A3_S $input_a3 INPUT_A5_S $input_a5 INPUT_SPAN_V $input_span_v \
-        RF_TRANSFER $rf_transfer \
+        INPUT_A1_S $input_a1 INPUT_A3_S $input_a3 INPUT_SLOPE_S $input_slope INPUT_KNEE_V $input_knee \
+        INPUT_ORDER $input_order RF_TRANSFER $rf_transfer \
         QUAD_SPAN $quad_span QUAD_SCALE_V $quad_scale_v SWITCHING_LOSS $switching_loss \
-        LOAD_OHM $load_ohm LOAD_POLE_GHZ $load_pole_ghz FOLLOWER_GAIN $follower_gain IF_COMMON_V $if_common_v \
+        LOAD_OHM $load_ohm LOAD_POLE_GHZ $load_pole_ghz FOLLOWER_GAIN $follower_gain \
+        FOLLOWER_A3 $follower_a3 FOLLOWER_SLOPE $follower_slope FOLLOWER_KNEE_V $follower_knee \
+        FOLLOWER_ORDER $follower_order IF_COMMON_V $if_common_v \
         OFFSET_MV $offset_mv TRIM_STEP_MV $trim_step_mv \
         CMP_OFFSET_MV $cmp_offset_mv CMP_TAU_NS $cmp_tau_ns CMP_DELAY_NS $cmp_delay_ns \
         STEP_PS $step_ps]
     set package [file join $folder $corner.sv]
     set channel [open $package w]
-    puts -nonewline $channel [modelfit::package_text "benches/model.tcl" $corner $parameters STEP_PS]
+    puts -nonewline $channel [modelfit::package_text "benches/model.tcl" $corner $parameters {INPUT_ORDER FOLLOWER_ORDER STEP_PS}]
     close $channel
     foreach {name value} $parameters {
         measure::report [string tolower $name] $value

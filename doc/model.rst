@@ -15,12 +15,21 @@ Each coupler output drives its emitter node from 50 ohm with an open-circuit vol
 sqrt(2) times the delta-port voltage, which is exact for a matched lossless split. The
 signal current of one side is
 
-   i = t_rf · (a1·v + a3·v³ + a5·v⁵)
+   i = t_rf · f(v)
 
-where the odd polynomial is fitted to the DC transfer of the input pair (emitter
-current against the drive behind 50 ohm) over ±80 mV, and t_rf is the RF current
-transfer of coupler and input stage at 10 GHz against that DC slope. Beyond ±80 mV the
-drive is held at the end of the fit, so the model does not extrapolate the polynomial.
+where f is an odd limiter fitted to the DC transfer of the input pair (emitter current
+against the drive behind 50 ohm), and t_rf is the RF current transfer of coupler and
+input stage at 10 GHz against the DC slope. The limiter is
+
+   f(v) = g·v + (a1 - g) · v / (1 + b·v² + (v / V_k)^(2n))^(1/(2n)),   b = -2n·a3 / (a1 - g)
+
+so its slope and cubic term at zero are exactly a1 and a3, whatever its knee. The terms
+a1 and a3 come from an odd fifth-order polynomial fitted over ±80 mV, and the slope g beyond the
+knee and the knee V_k from a least-squares fit to the whole sweep of ±0.6 V with a1 and
+a3 held. The order n sets how sharply the transfer bends and is 2 for the input pair.
+The pair bends where one side cuts off, at 0.27 to 0.30 V of drive at typical, and beyond it
+the side that still conducts goes on through its 50 ohm, which g carries. At 0 dBm
+available the drive reaches 0.45 V, so every level of the records lies within the sweep.
 
 The quad commutates the difference of the two sides' currents with
 
@@ -36,11 +45,16 @@ into the 100 ohm load, both from a small-signal run of core, followers and compa
 together. R_L is set so that the pole gives the load's impedance at 100 MHz, and the
 phase there sets the pole. The load is about 3% lower at 100 MHz than at 1 MHz, more than
 the pole alone explains, because the quad's output impedance falls above a few MHz. The
-differential output is
+followers compress as the current of one side's tail runs out into the load, so their
+transfer has the same form, h, with order 4. It is fitted to a DC sweep of their inputs
+about the load nodes' level into the IF load and the comparator, divided by its own DC
+slope, so that h has unit slope and A_buf alone sets the small-signal gain. Its cubic
+comes from a polynomial over ±0.2 V of load voltage. The differential output is
 
-   ifp - ifn = A_buf · v_load + 10⁻³ · (OFFSET_MV - (code - 32) · TRIM_STEP_MV)
+   ifp - ifn = A_buf · h(v_load + 10⁻³ · (OFFSET_MV - (code - 32) · TRIM_STEP_MV) / A_buf)
 
-so a larger code lowers ``ifp`` - ``ifn``, as in the circuit.
+so a larger code lowers ``ifp`` - ``ifn``, as in the circuit. Offset and trim reach at
+most 31 mV at the IF, where h departs from a straight line by less than 4·10⁻⁴.
 
 The comparator low-passes ``ifp`` and ``ifn`` with time constant ``CMP_TAU_NS``, takes
 its input at the rising edge of ``cmp_clk`` and sets ``cmp`` ``CMP_DELAY_NS`` later, to 1
@@ -52,7 +66,9 @@ Parameters
 
 Each corner has one package, ``model/corners/CORNER.sv`` (``bq_model_corner``), which a
 simulation compiles ahead of the model. The packages are written by the ``model``
-testbench and copied by ``make model_corners``. Every parameter can also be overridden
+testbench and copied by ``make model_corners``. A change to the model's parameter list
+fails the testbench's check of the committed package until the new packages are in, so
+the target copies them even from a failed run and is then run again. Every parameter can also be overridden
 on an instance.
 
 .. list-table::
@@ -61,9 +77,12 @@ on an instance.
    * - parameter
      - meaning
      - block run in ``benches/model``
-   * - ``INPUT_A1_S``, ``INPUT_A3_S``, ``INPUT_A5_S``, ``INPUT_SPAN_V``
-     - odd polynomial of one side's signal current, and its span
-     - ``input_dc.sp``, DC sweep of the input pair
+   * - ``INPUT_A1_S``, ``INPUT_A3_S``
+     - a1 and a3 of f, from the polynomial over ±80 mV
+     - ``input_dc.sp``, DC sweep of the input pair over ±0.6 V
+   * - ``INPUT_SLOPE_S``, ``INPUT_KNEE_V``, ``INPUT_ORDER``
+     - g, V_k and n of f, fitted to the whole sweep (n set, 2)
+     - ``input_dc.sp``
    * - ``RF_TRANSFER``
      - t_rf at 10 GHz
      - ``input_ac.sp``, coupler and input pair with the quad held
@@ -76,6 +95,10 @@ on an instance.
    * - ``LOAD_OHM``, ``LOAD_POLE_GHZ``, ``FOLLOWER_GAIN``, ``IF_COMMON_V``
      - load pole, followers into 100 ohm, IF common mode
      - ``loads.sp``, operating point and AC run
+   * - ``FOLLOWER_A3``, ``FOLLOWER_SLOPE``, ``FOLLOWER_KNEE_V``, ``FOLLOWER_ORDER``
+     - a3 (per V², from the polynomial over ±0.2 V), g, V_k and n of h (n set, 4)
+     - ``follower_dc.sp``, DC sweep of the followers' inputs over ±1 V about the load
+       nodes' own level, into the IF load and the comparator
    * - ``OFFSET_MV``, ``TRIM_STEP_MV``
      - offset at code 100000, and the step from codes 000000 and 111111
      - ``loads.sp``
@@ -106,13 +129,18 @@ that no longer matches the circuit shows in every run, although no row judges it
 and two-tone procedures are ``tools/modelfit.tcl`` and ``tools/twotone.tcl``, tested in
 ``tests/modelfit.test`` and ``tests/twotone.test``.
 
+The fits fail the run where a limiter misses its sweep by more than 5% of full scale,
+where a polynomial does not compress, or where a knee ends at a bound of its search
+(0.02 to 2 V).
+
 Figures from ``signoff sim signoff/buckle_quad.toml model --corner CORNER --out
-build/model/CORNER`` on 2026-12-23, outside CI, one run a corner with no mismatch, which
-wrote the committed packages. Model figures come from the model under Icarus, and the
-transistor gain from ``benches/conversion.sp`` on the extracted core, with every other
-block as its schematic. The run time is the whole testbench on one thread, of which the
-block runs, fits and Icarus runs take about half a minute and the conversion deck the
-rest.
+build/model_work/r3_CORNER`` on 2026-12-23, outside CI, one run a corner with no mismatch,
+whose packages are the committed ones (``make model_corners`` runs the same bench into
+build/model). Model figures come from the model under Icarus, and the transistor gain from
+``benches/conversion.sp`` on the extracted core, with every other block as its schematic.
+The run time is the whole testbench on one thread, of which the block runs, fits and
+Icarus runs take 40 to 45 s and the conversion deck the rest. The machine ran other
+simulations beside these, so the times vary by up to a minute between runs.
 
 .. list-table::
    :header-rows: 1
@@ -124,23 +152,23 @@ rest.
      - iip3_dbm (model)
      - run time, min
    * - typical
-     - 10.36
+     - 10.35
      - 10.32
-     - 0.04
-     - 1.40
-     - 2.2
+     - 0.03
+     - -0.60
+     - 2.4
    * - slow_cold
-     - 8.96
+     - 8.95
      - 8.91
      - 0.05
-     - 0.09
-     - 2.5
+     - -1.78
+     - 2.7
    * - fast_hot
-     - 11.09
+     - 11.08
      - 11.07
      - 0.02
-     - 2.82
-     - 3.5
+     - 0.69
+     - 2.7
 
 .. list-table:: Fitted gain terms
    :header-rows: 1
@@ -178,20 +206,133 @@ rest.
      - 1.245
      - 11.68
 
+.. list-table:: Fitted limiters (``input_fit_error`` and ``follower_fit_error`` are the largest misses over the whole sweep, relative to full scale)
+   :header-rows: 1
+
+   * - corner
+     - ``INPUT_A1_S``
+     - ``INPUT_A3_S``
+     - ``INPUT_SLOPE_S``
+     - ``INPUT_KNEE_V``
+     - input_fit_error
+     - ``FOLLOWER_A3``
+     - ``FOLLOWER_KNEE_V``
+     - follower_fit_error
+   * - typical
+     - 9.160e-3
+     - -4.356e-2
+     - 1.107e-3
+     - 0.209
+     - 0.018
+     - -0.157
+     - 0.490
+     - 0.022
+   * - slow_cold
+     - 9.059e-3
+     - -5.786e-2
+     - 1.358e-3
+     - 0.206
+     - 0.027
+     - -0.257
+     - 0.377
+     - 0.023
+   * - fast_hot
+     - 9.451e-3
+     - -3.244e-2
+     - 0.979e-3
+     - 0.219
+     - 0.018
+     - -0.107
+     - 0.596
+     - 0.019
+
+``FOLLOWER_SLOPE`` fits to 4·10⁻⁷ at every corner, which is the end of its search at
+zero, because a follower whose tail current has run out passes no more signal. The
+followers' knee moves with their tail current, which is lowest at slow_cold.
+
+Linearity against the transistors
+---------------------------------
+
+The model's IIP3 and 1 dB compression point are recorded beside the transistor two-tone
+and compression records of the extracted core (doc/records), at typical and slow_cold.
+The model records use the committed package of their corner. Each IIP3 is the record's
+own summary, the mean of the lower intercepts at the levels where both IM3 products
+follow the cube law within 0.3 dB/dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - model, dBm
+     - transistors, dBm
+     - difference, dB
+   * - IIP3
+     - typical
+     - -0.61
+     - -1.05
+     - 0.44
+   * - IIP3
+     - slow_cold
+     - -1.78
+     - none (see below)
+     - 1.13 and 1.47 at -27 and -24 dBm a tone
+   * - P1dB
+     - typical
+     - -11.51
+     - -11.63
+     - 0.12
+   * - P1dB
+     - slow_cold
+     - -12.68
+     - -13.21
+     - 0.53
+
+The transistor two-tone at slow_cold has no summary IIP3, because its IM3 grows faster than
+the cube law at every level (3.27 to 3.48 dB/dB on the lower side), so no two
+neighbouring levels meet the 0.3 dB/dB rule. Level by level the model is higher by
+0.65, 0.89, 1.13, 1.47, 1.70 and 1.09 dB from -33 to -18 dBm a tone. At typical the
+two stay within 0.75 dB at every level.
+
+The model figures are from ``model_two_tone.txt``, ``model_two_tone_slow_cold.txt``,
+``model_p1db.txt`` and ``model_p1db_slow_cold.txt``, written by ``make
+record_model_two_tone record_model_p1db`` on 2026-12-23. The slow_cold transistor figures
+are from ``two_tone_slow_cold.txt`` and ``compression_slow_cold.txt``, written on the same
+day by the commands of ``make record_two_tone_slow_cold record_compression_slow_cold``
+with ``-jobs 1``, and the typical ones from ``two_tone.txt`` and ``compression.txt`` of
+the same cells. Each table's head names its command.
+
 Limits of the model
 -------------------
 
-The model's IIP3 comes from the input stage's polynomial alone, with the quad and the
-followers linear. The extracted two-tone at typical (doc/records) gives about -1 dBm on
-the transistors against +1.4 dBm for the model, because the followers and the quad add
-their own third-order terms. Its compression is that of the held drive: above about
--14 dBm available the emitter drive passes the ±80 mV of the fit, and the gain falls
-steeply, so the model's 1 dB compression point of -13.4 dBm (doc/records) marks the end
-of its fitted range and not a compression of the circuit.
+The quad is linear in the signal current, and every nonlinear term comes from DC sweeps,
+so the model has no memory and its two IM3 products are equal. The transistors' products
+differ by up to 1.3 dB between the sides at -33 dBm, and their IM3 grows faster than the
+cube law from the lowest level, which no static transfer gives. At -24 dBm a tone a
+two-tone of the extracted core that also saved the load nodes reads an IIP3 of +0.50 dBm
+at the load nodes and -1.17 dBm at the IF at typical, against +1.28 and -0.63 dBm for the
+model. At slow_cold it reads -2.13 and -3.28 dBm against +0.14 and -1.81 dBm. The input
+pair and quad at 10 GHz are therefore less linear than their DC transfers, by 0.8 dB at
+typical and 2.3 dB at slow_cold, while the followers' DC transfer gives them slightly
+more IM3 than they show at the IF. The two errors partly cancel at typical. The quad alone
+under a 10 GHz test current into the emitter nodes compresses by 0.28% (typical) and
+0.41% (slow_cold) at 0.5 mA against 20 µA, which its DC sweep cannot show, since the DC
+commutation passes the current unchanged. Self-heating is not the cause: with it turned
+off in the input pair's and followers' sweeps at slow_cold, both are less compressive
+(a3/a1 of -5.6 against -6.4 V⁻² for the input pair). These figures come from single
+runs outside the testbench on 2026-12-23, each on the extracted core: the ``two_tone``
+bench's deck at -24 dBm with the load nodes saved (build/model_work/diag_typ and
+diag_sc), ``quad_switching.sp`` of the model bench with a 0.5 mA test current
+(build/model_work/diag_c), and ``input_dc.sp`` and ``follower_dc.sp`` with ``selft=0`` on
+every npn13G2 (build/model_work/proto_sc).
+
+The single-tone gain of the model stays within 0.15 dB of the transistors' from -30 to
+-8 dBm at typical, and within 0.28 dB at slow_cold, where the model compresses less.
 
 The LO enters the model as the port voltage ``lop`` - ``lon``. The block runs copy the
 wrapper's LO network, so a slip in that network of ``bq_downconverter`` alone moves the
 transistor gain and not the model's, and ``model_agreement`` catches it
-(``tests/faults/lo_coupling_cap_digit.patch``: 2.70 dB on the transistors against
-8.96 dB for the model at slow_cold, a gain error of 6.25 dB, from ``signoff sim
-signoff/buckle_quad.toml model --corner slow_cold`` on a patched copy of the project).
+(``tests/faults/lo_coupling_cap_digit.patch``: 2.66 dB on the transistors against
+11.08 dB for the model at fast_hot, a gain error of 8.42 dB, from ``signoff sim
+signoff/buckle_quad.toml model --corner fast_hot`` on a patched copy of the project
+on 2026-12-23).

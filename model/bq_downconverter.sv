@@ -4,8 +4,9 @@ module bq_downconverter #(
     // input stage
     parameter real    INPUT_A1_S      = bq_model_corner::INPUT_A1_S,
     parameter real    INPUT_A3_S      = bq_model_corner::INPUT_A3_S,
-    parameter real    INPUT_A5_S      = bq_model_corner::INPUT_A5_S,
-    parameter real    INPUT_SPAN_V    = bq_model_corner::INPUT_SPAN_V,
+    parameter real    INPUT_SLOPE_S   = bq_model_corner::INPUT_SLOPE_S,
+    parameter real    INPUT_KNEE_V    = bq_model_corner::INPUT_KNEE_V,
+    parameter integer INPUT_ORDER     = bq_model_corner::INPUT_ORDER,
     parameter real    RF_TRANSFER     = bq_model_corner::RF_TRANSFER,
 
     // quad
@@ -17,6 +18,10 @@ module bq_downconverter #(
     parameter real    LOAD_OHM        = bq_model_corner::LOAD_OHM,
     parameter real    LOAD_POLE_GHZ   = bq_model_corner::LOAD_POLE_GHZ,
     parameter real    FOLLOWER_GAIN   = bq_model_corner::FOLLOWER_GAIN,
+    parameter real    FOLLOWER_A3     = bq_model_corner::FOLLOWER_A3,
+    parameter real    FOLLOWER_SLOPE  = bq_model_corner::FOLLOWER_SLOPE,
+    parameter real    FOLLOWER_KNEE_V = bq_model_corner::FOLLOWER_KNEE_V,
+    parameter integer FOLLOWER_ORDER  = bq_model_corner::FOLLOWER_ORDER,
     parameter real    IF_COMMON_V     = bq_model_corner::IF_COMMON_V,
 
     // offset, trim and comparator
@@ -47,11 +52,23 @@ module bq_downconverter #(
     localparam real LOAD_STEP = 1.0 - $exp(-2.0 * PI * LOAD_POLE_GHZ * 1.0e9 * STEP_S);
     localparam real CMP_STEP  = 1.0 - $exp(-STEP_S / (CMP_TAU_NS * 1.0e-9));
 
-    // signal current of one side against its emitter drive, held at the ends of the fit
+    // odd limiter with slope a1 and cubic a3 at zero, a knee near knee_v and the slope
+    // beyond it, as fitted in tools/modelfit.tcl
+    function automatic real limiter(input real x, a1, a3, slope, knee_v, input integer order);
+        real bend, base;
+        bend = -2.0 * order * a3 / (a1 - slope);
+        base = 1.0 + bend * x * x + (x / knee_v) ** (2 * order);
+        return slope * x + (a1 - slope) * x / base ** (1.0 / (2 * order));
+    endfunction
+
+    // signal current of one side against its emitter drive
     function automatic real input_current(input real drive);
-        real v;
-        v = (drive > INPUT_SPAN_V) ? INPUT_SPAN_V : (drive < -INPUT_SPAN_V) ? -INPUT_SPAN_V : drive;
-        return v * (INPUT_A1_S + v * v * (INPUT_A3_S + v * v * INPUT_A5_S));
+        return limiter(drive, INPUT_A1_S, INPUT_A3_S, INPUT_SLOPE_S, INPUT_KNEE_V, INPUT_ORDER);
+    endfunction
+
+    // ifp - ifn against the load voltage, with the small-signal gain at the if
+    function automatic real follower(input real load);
+        return FOLLOWER_GAIN * limiter(load, 1.0, FOLLOWER_A3, FOLLOWER_SLOPE, FOLLOWER_KNEE_V, FOLLOWER_ORDER);
     endfunction
 
     function automatic real commutation(input real lo);
@@ -70,7 +87,7 @@ module bq_downconverter #(
 
     initial begin
         load_diff = trim_offset(code) / FOLLOWER_GAIN;
-        if_diff   = FOLLOWER_GAIN * load_diff;
+        if_diff   = follower(load_diff);
         ifp       = IF_COMMON_V + 0.5 * if_diff;
         ifn       = IF_COMMON_V - 0.5 * if_diff;
         sensed_p  = ifp;
@@ -95,7 +112,7 @@ module bq_downconverter #(
         // load nodes, followers
         load_target = -LOAD_OHM * load_current + trim_offset(code) / FOLLOWER_GAIN;
         load_diff   = load_diff + LOAD_STEP * (load_target - load_diff);
-        if_diff     = FOLLOWER_GAIN * load_diff;
+        if_diff     = follower(load_diff);
         ifp         = gnd + IF_COMMON_V + 0.5 * if_diff;
         ifn         = gnd + IF_COMMON_V - 0.5 * if_diff;
 

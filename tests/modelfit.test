@@ -129,6 +129,118 @@ test sweep-no-column {asking for a column that the sweep lacks fails} -body {
     modelfit::column [modelfit::read_sweep [file join $::cases quad_sweep.txt] v-sweep] commutation_db
 } -returnCodes error -result {sweep has no column commutation_db}
 
+# odd limiter: an input pair of 9.2 mS with a cubic of -0.044 S/V^2, a 0.21 V knee and
+# 1.1 mS beyond it, swept over +-0.6 V
+set wide {}
+for {set i -120} {$i <= 120} {incr i} {
+    lappend wide [expr {$i * 0.005}]
+}
+set pair {9.2e-3 -4.4e-2 1.1e-3 0.21 2}
+proc pair_sweep {} {
+    lmap v $::wide {modelfit::limiter_value {*}$::pair $v}
+}
+
+test limiter-small-signal {slope and cubic at zero are a1 and a3 whatever the knee} -body {
+    set narrow [lmap v $::drive {expr {$v / 20.0}}]
+    set result {}
+    foreach knee {0.1 0.21 0.5} {
+        set current [lmap v $narrow {modelfit::limiter_value 9.2e-3 -4.4e-2 1.1e-3 $knee 2 $v}]
+        lassign [modelfit::odd_polynomial $narrow $current 5] a1 a3
+        lappend result [relative $a1 9.2e-3 1e-9] [relative $a3 -4.4e-2 1e-3]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test limiter-known {slope and knee of a known tanh-like pair are recovered} -body {
+    lassign [modelfit::limiter_fit $::wide [pair_sweep] 9.2e-3 -4.4e-2 2 0.02 2.0] slope knee
+    list [relative $slope 1.1e-3 1e-4] [relative $knee 0.21 1e-4]
+} -result {1 1}
+
+test limiter-saturating {a follower that saturates fits a slope of zero} -body {
+    set load [lmap v $::wide {expr {$v * 5.0 / 3.0}}]
+    set output [lmap v $load {modelfit::limiter_value 1.0 -0.16 0.0 0.49 4 $v}]
+    lassign [modelfit::limiter_fit $load $output 1.0 -0.16 4 0.02 2.0] slope knee
+    list [expr {$slope < 1e-5}] [relative $knee 0.49 1e-4] \
+        [near [modelfit::limiter_value 1.0 -0.16 0.0 0.49 4 10.0] 0.49 0.01]
+} -result {1 1 1}
+
+test limiter-scale {twice the current gives the same knee and twice the slope} -body {
+    set current [lmap value [pair_sweep] {expr {2.0 * $value}}]
+    lassign [modelfit::limiter_fit $::wide $current 18.4e-3 -8.8e-2 2 0.02 2.0] slope knee
+    list [relative $slope 2.2e-3 1e-4] [relative $knee 0.21 1e-4]
+} -result {1 1}
+
+test limiter-residual {the fitted limiter gives back its sweep} -body {
+    lassign [modelfit::limiter_fit $::wide [pair_sweep] 9.2e-3 -4.4e-2 2 0.02 2.0] slope knee
+    expr {[modelfit::limiter_residual 9.2e-3 -4.4e-2 $slope $knee 2 $::wide [pair_sweep]] < 1e-5}
+} -result 1
+
+# the worst point is found at either end of the sweep
+test limiter-worst-first {a deviation at the first point is the residual} -body {
+    set current [pair_sweep]
+    set size [expr {abs([lindex $current 0])}]
+    lset current 0 [expr {[lindex $current 0] + 1e-4}]
+    relative [modelfit::limiter_residual {*}$::pair $::wide $current] [expr {1e-4 / $size}] 1e-6
+} -result 1
+
+test limiter-worst-last {a deviation at the last point is the residual} -body {
+    set current [pair_sweep]
+    set size [expr {abs([lindex $current end])}]
+    lset current end [expr {[lindex $current end] - 1e-4}]
+    relative [modelfit::limiter_residual {*}$::pair $::wide $current] [expr {1e-4 / $size}] 1e-6
+} -result 1
+
+test limiter-worst-orders {a deviation mirrored about zero gives the same residual} -body {
+    set current [pair_sweep]
+    lset current 10 [expr {[lindex $current 10] + 2e-5}]
+    set mirrored [lreverse [lmap value $current {expr {-$value}}]]
+    relative [modelfit::limiter_residual {*}$::pair $::wide $mirrored] \
+        [modelfit::limiter_residual {*}$::pair $::wide $current] 1e-9
+} -result 1
+
+test limiter-expanding {an expanding cubic is refused} -body {
+    modelfit::limiter_fit $::wide [pair_sweep] 9.2e-3 4.4e-2 2 0.02 2.0
+} -returnCodes error -match glob -result {*not those of a compressing transfer}
+
+test limiter-order-one {order 1 is refused, since its knee merges with the cubic} -body {
+    modelfit::limiter_fit $::wide [pair_sweep] 9.2e-3 -4.4e-2 1 0.02 2.0
+} -returnCodes error -match glob -result {limiter order must be an integer of 2 or more*}
+
+test limiter-bound {a knee at the end of the search fails} -body {
+    modelfit::limiter_fit $::wide [pair_sweep] 9.2e-3 -4.4e-2 2 0.3 2.0
+} -returnCodes error -match glob -result {limiter knee * sits at a bound*}
+
+test limiter-nan {a sweep holding nan fails} -body {
+    set current [pair_sweep]
+    lset current 40 nan
+    modelfit::limiter_fit $::wide $current 9.2e-3 -4.4e-2 2 0.02 2.0
+} -returnCodes error -result {sweep holds a value that is not a number: nan}
+
+test limiter-short {a sweep shorter than its swept values fails} -body {
+    modelfit::limiter_fit $::wide [lrange [pair_sweep] 0 end-1] 9.2e-3 -4.4e-2 2 0.02 2.0
+} -returnCodes error -result {sweep has 241 swept values and 240 results}
+
+# follower sweep files
+test follower-sweep {a follower sweep gives its load and output columns} -body {
+    set path [makeFile " v-sweep load output\n -0.1 -0.1 -0.08\n 0.0 0.0 0.0\n 0.1 0.1 0.08\n" follower_sweep.txt]
+    set sweep [modelfit::read_sweep $path v-sweep]
+    list [modelfit::column $sweep load] [modelfit::column $sweep output]
+} -result {{-0.1 0.0 0.1} {-0.08 0.0 0.08}}
+
+test follower-missing {a missing follower sweep fails} -body {
+    modelfit::read_sweep [file join [temporaryDirectory] no_follower_dc.txt] v-sweep
+} -returnCodes error -match glob -result {sweep * is missing}
+
+test follower-garbled {a follower sweep with a field that is not a number fails} -body {
+    set path [makeFile " v-sweep load output\n -0.1 -0.1 -0.08\n 0.0 0.0 nan\n 0.1 0.1 0.08\n" garbled_follower.txt]
+    modelfit::read_sweep $path v-sweep
+} -returnCodes error -match glob -result {sweep * line 3 has a field that is not a number: nan}
+
+test follower-no-output {a follower sweep without its output column fails} -body {
+    set path [makeFile " v-sweep load\n -0.1 -0.1\n 0.0 0.0\n 0.1 0.1\n" headless_follower.txt]
+    modelfit::column [modelfit::read_sweep $path v-sweep] output
+} -returnCodes error -result {sweep has no column output}
+
 # first-order pole: R / (1 + j f / fp) at 100 MHz with a 1 GHz pole
 test pole-known {a 1 GHz pole read at 100 MHz} -body {
     set ratio 0.1

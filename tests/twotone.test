@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools twotone.tcl]
+source [file join $root tools modelfit.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -96,6 +97,39 @@ test iip3-unequal-outputs {ifp and ifn of unequal length fail} -body {
     lassign [record [list 100e6 $fundamental]] ifp ifn
     twotone::iip3 $::time $ifp [lrange $ifn 1 end] 10e9 10.05e9 9.9e9 0 40e-9 -30 100
 } -returnCodes error -match glob -result {ifp and ifn have unequal lengths*}
+
+# two IF tones of amplitude A through the follower's limiter, with the tone level given as
+# the power of A into 100 ohm, so the intercept is that of the amplitude 4/3 a1 / |a3|
+set follower {1.0 -0.16 0.0 0.49 4}
+proc limited {amplitude} {
+    set pi [expr {acos(-1)}]
+    set ifp {}
+    set ifn {}
+    foreach t $::time {
+        set drive [expr {$amplitude * (cos(2.0 * $pi * 100e6 * $t) + cos(2.0 * $pi * 150e6 * $t))}]
+        set output [modelfit::limiter_value {*}$::follower $drive]
+        lappend ifp [expr {1.2 + $output / 2.0}]
+        lappend ifn [expr {1.2 - $output / 2.0}]
+    }
+    return [list $ifp $ifn]
+}
+
+test iip3-limiter {the intercept of a limiter at small signal is that of its cubic} -body {
+    lassign [limited 0.02] ifp ifn
+    set result [twotone::iip3 $::time $ifp $ifn 10e9 10.05e9 9.9e9 0 40e-9 [twotone::load_dbm 0.02 100] 100]
+    set expected [twotone::load_dbm [expr {sqrt(4.0 / 3.0 / 0.16)}] 100]
+    near [dict get $result iip3_dbm] $expected 0.02
+} -result 1
+
+test slope-limiter {a limiter's third-order product follows the cube law at small signal} -body {
+    set levels {}
+    foreach amplitude {0.01 0.02} {
+        lassign [limited $amplitude] ifp ifn
+        lappend levels [twotone::load_dbm $amplitude 100] [dict get [twotone::iip3 $::time $ifp $ifn \
+            10e9 10.05e9 9.9e9 0 40e-9 [twotone::load_dbm $amplitude 100] 100] levels im3_low]
+    }
+    near [twotone::im3_slope {*}$levels] 3.0 0.01
+} -result 1
 
 # -30 dBm in and -20 dBm into 100 ohm is 10 dB: 10 uW needs 44.7 mV of differential amplitude
 test gain-known {a tone 10 dB above the input reads 10 dB} -body {

@@ -257,6 +257,96 @@ proc modelfit::TanhSpan {x y scale} {
     return [list $span $error]
 }
 
+# odd limiter
+# y = g x + (a1 - g) x / (1 + b x^2 + (x / knee)^(2 order))^(1 / (2 order)), where
+# b = 2 order |a3| / (a1 - g), so the slope a1 and the cubic a3 at zero are those of the
+# small-signal polynomial whatever the knee. It bends at about the knee and keeps the
+# slope g beyond it, or saturates where g is zero.
+proc modelfit::limiter_value {a1 a3 slope knee order x} {
+    set b [expr {-2.0 * $order * $a3 / ($a1 - $slope)}]
+    set base [expr {1.0 + $b * $x * $x + ($x / $knee) ** (2 * $order)}]
+    return [expr {$slope * $x + ($a1 - $slope) * $x / $base ** (1.0 / (2 * $order))}]
+}
+
+proc modelfit::limiter_residual {a1 a3 slope knee order x y} {
+    set worst 0.0
+    set size 0.0
+    foreach a $x b $y {
+        set worst [expr {max($worst, abs([limiter_value $a1 $a3 $slope $knee $order $a] - $b))}]
+        set size [expr {max($size, abs($b))}]
+    }
+    return [expr {$worst / $size}]
+}
+
+proc modelfit::LimiterError {a1 a3 slope knee order x y} {
+    set sum 0.0
+    foreach a $x b $y {
+        set sum [expr {$sum + ([limiter_value $a1 $a3 $slope $knee $order $a] - $b) ** 2}]
+    }
+    return $sum
+}
+
+# golden-section minimum of a command of one argument between low and high
+proc modelfit::Golden {command low high tolerance} {
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a $low
+    set b $high
+    set c [expr {$b - $ratio * ($b - $a)}]
+    set d [expr {$a + $ratio * ($b - $a)}]
+    set fc [{*}$command $c]
+    set fd [{*}$command $d]
+    while {$b - $a > $tolerance} {
+        if {$fc < $fd} {
+            set b $d
+            set d $c
+            set fd $fc
+            set c [expr {$b - $ratio * ($b - $a)}]
+            set fc [{*}$command $c]
+        } else {
+            set a $c
+            set c $d
+            set fc $fd
+            set d [expr {$a + $ratio * ($b - $a)}]
+            set fd [{*}$command $d]
+        }
+    }
+    return [expr {($a + $b) / 2.0}]
+}
+
+proc modelfit::LimiterSlope {a1 a3 knee order x y} {
+    set slope [Golden [list apply {{a1 a3 knee order x y ratio} {
+        modelfit::LimiterError $a1 $a3 [expr {$ratio * $a1}] $knee $order $x $y
+    }} $a1 $a3 $knee $order $x $y] 0.0 0.9 1e-6]
+    set slope [expr {$slope * $a1}]
+    return [list $slope [LimiterError $a1 $a3 $slope $knee $order $x $y]]
+}
+
+# Fits the slope beyond the knee and the knee to the whole sweep, with a1 and a3 held.
+# The slope is searched from 0 to 0.9 a1 for each knee, and the knee by golden section
+# on its logarithm between the bounds, where it must not end.
+proc modelfit::limiter_fit {x y a1 a3 order low high} {
+    Sweep $x $y 3
+    if {$a1 <= 0 || $a3 >= 0} {
+        error "small-signal terms a1 = $a1 and a3 = $a3 are not those of a compressing transfer"
+    }
+    # at order 1 the knee and the cubic share one term, so the knee cannot be fitted
+    if {![string is entier -strict $order] || $order < 2} {
+        error "limiter order must be an integer of 2 or more, not $order"
+    }
+    if {$low <= 0 || $high <= $low} {
+        error "knee bounds must be positive and rising, not $low and $high"
+    }
+    set cost [list apply {{a1 a3 order x y logknee} {
+        lindex [modelfit::LimiterSlope $a1 $a3 [expr {exp($logknee)}] $order $x $y] 1
+    }} $a1 $a3 $order $x $y]
+    set knee [expr {exp([Golden $cost [expr {log($low)}] [expr {log($high)}] 1e-5])}]
+    if {abs(log($knee / $low)) < 1e-4 || abs(log($high / $knee)) < 1e-4} {
+        error "limiter knee [format %.4g $knee] V sits at a bound of the search ($low to $high)"
+    }
+    set slope [lindex [LimiterSlope $a1 $a3 $knee $order $x $y] 0]
+    return [list $slope $knee]
+}
+
 # first-order pole
 # Pole frequency of R / (1 + j f / fp) from the phase of one complex point, which must
 # lag by less than 90 degrees.

@@ -36,7 +36,7 @@ alter vbiasn dc = level_n
 alter rdrivep = 50
 alter rdriven = 50
 echo "emitter_v = $&level_p"
-dc vsweep -0.1 0.1 0.002
+dc vsweep -0.6 0.6 0.005
 let current_p = i(vsensep)
 let current_n = i(vsensen)
 wrdata input_dc.txt current_p current_n
