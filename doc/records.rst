@@ -238,7 +238,7 @@ Calibration Monte Carlo
 SAR (``rtl/bq_sar.sv``) and its own drawn offsets, in one Icarus run. The LO runs at 1 GHz
 and 0 dBm, ``rst`` is released between clock edges, and the offset is the mean of
 ``ifp`` - ``ifn`` over 20 ns starting 20 ns after ``done``, as in the ``calibration``
-testbench. ``tools/record_model.tcl`` draws the offsets with Tcl's own generator:
+testbench. ``tools/records.tcl`` draws the offsets with Tcl's own generator:
 
 - Offset before trim, normal with a mean of 1.40 mV and a sigma of 2.72 mV (seed 1), from
   the 18 signed ``offset_before_signed_mv`` values of the calibration row in a whole

@@ -1,5 +1,5 @@
 # records outside CI, each a table under doc/records with the run that made it
-RECORD := $(TCLSH) tools/record.tcl -jobs 2
+RECORD := $(TCLSH) tools/records.tcl -jobs 2
 RECORD_OUT := build/records
 RECORD_TABLES := doc/records
 RECORD_CORNERS := typical,slow_cold,fast_hot
@@ -16,13 +16,22 @@ MODEL_P1DB_DBM := -40,-30,-25,-20,-17,-14,-12,-10,-9,-8,-7,-6,-5,-4,-3,-2,-1,0
 CALIBRATION_MC := -samples 1000 -seed 1 -offset 1.40,2.72 -comparator 0.774
 
 .PHONY: records record_two_tone record_gain_rf record_gain_lo record_s11 record_compression plots
+.PHONY: record_two_tone_typical record_two_tone_slow_cold record_compression_typical record_compression_slow_cold
 .PHONY: model_records record_model_p1db record_model_two_tone record_calibration_mc
+.PHONY: record_model_p1db_typical record_model_p1db_slow_cold record_model_two_tone_typical record_model_two_tone_slow_cold
 
 records: record_two_tone record_gain_rf record_gain_lo record_s11 record_compression
 
-record_two_tone: generated layout
+# linearity at typical and slow_cold, each corner in a table of its own beside the model's
+record_two_tone: record_two_tone_typical record_two_tone_slow_cold
+
+record_two_tone_typical: generated layout
 	$(RECORD) -corners typical -values $(TWO_TONE_DBM) -out $(RECORD_OUT)/two_tone \
 	    -table $(RECORD_TABLES)/two_tone.txt two_tone
+
+record_two_tone_slow_cold: generated layout
+	$(RECORD) -corners slow_cold -values $(TWO_TONE_DBM) -out $(RECORD_OUT)/two_tone_slow_cold \
+	    -table $(RECORD_TABLES)/two_tone_slow_cold.txt two_tone
 
 record_gain_rf: generated layout
 	$(RECORD) -corners $(RECORD_CORNERS) -values $(GAIN_RF_GHZ) -out $(RECORD_OUT)/gain_rf \
@@ -35,23 +44,41 @@ record_gain_lo: generated layout
 record_s11: generated layout
 	$(RECORD) -corners $(RECORD_CORNERS) -out $(RECORD_OUT)/s11 -table $(RECORD_TABLES)/s11.txt s11
 
-record_compression: generated layout
+record_compression: record_compression_typical record_compression_slow_cold
+
+record_compression_typical: generated layout
 	$(RECORD) -corners typical -values $(COMPRESSION_DBM) -out $(RECORD_OUT)/compression \
 	    -table $(RECORD_TABLES)/compression.txt compression
 
-# the model's records, with Icarus on the parameter set of the typical corner
+record_compression_slow_cold: generated layout
+	$(RECORD) -corners slow_cold -values $(COMPRESSION_DBM) -out $(RECORD_OUT)/compression_slow_cold \
+	    -table $(RECORD_TABLES)/compression_slow_cold.txt compression
+
+# the model's records, with Icarus on the parameter set of each corner
 model_records: record_model_p1db record_model_two_tone record_calibration_mc
 
-record_model_p1db:
-	$(TCLSH) tools/record_model.tcl -corner typical -levels $(MODEL_P1DB_DBM) -out $(RECORD_OUT)/model_p1db \
-	    -table $(RECORD_TABLES)/model_p1db.txt p1db
+record_model_p1db: record_model_p1db_typical record_model_p1db_slow_cold
 
-record_model_two_tone:
-	$(TCLSH) tools/record_model.tcl -corner typical -levels $(TWO_TONE_DBM) -out $(RECORD_OUT)/model_two_tone \
-	    -table $(RECORD_TABLES)/model_two_tone.txt two_tone
+record_model_p1db_typical:
+	$(TCLSH) tools/records.tcl -corners typical -levels $(MODEL_P1DB_DBM) -out $(RECORD_OUT)/model_p1db \
+	    -table $(RECORD_TABLES)/model_p1db.txt model_p1db
+
+record_model_p1db_slow_cold:
+	$(TCLSH) tools/records.tcl -corners slow_cold -levels $(MODEL_P1DB_DBM) -out $(RECORD_OUT)/model_p1db_slow_cold \
+	    -table $(RECORD_TABLES)/model_p1db_slow_cold.txt model_p1db
+
+record_model_two_tone: record_model_two_tone_typical record_model_two_tone_slow_cold
+
+record_model_two_tone_typical:
+	$(TCLSH) tools/records.tcl -corners typical -levels $(TWO_TONE_DBM) -out $(RECORD_OUT)/model_two_tone \
+	    -table $(RECORD_TABLES)/model_two_tone.txt model_two_tone
+
+record_model_two_tone_slow_cold:
+	$(TCLSH) tools/records.tcl -corners slow_cold -levels $(TWO_TONE_DBM) -out $(RECORD_OUT)/model_two_tone_slow_cold \
+	    -table $(RECORD_TABLES)/model_two_tone_slow_cold.txt model_two_tone
 
 record_calibration_mc:
-	$(TCLSH) tools/record_model.tcl -corner typical $(CALIBRATION_MC) -out $(RECORD_OUT)/calibration_mc \
+	$(TCLSH) tools/records.tcl -corners typical $(CALIBRATION_MC) -out $(RECORD_OUT)/calibration_mc \
 	    -table $(RECORD_TABLES)/calibration_mc.txt calibration_mc
 
 # gnuplot-nox draws the pictures from the tables alone, so no simulation runs here

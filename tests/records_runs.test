@@ -2,11 +2,11 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools record.tcl]
+source [file join $root tools records.tcl]
 source [file join $root tools plot_records.tcl]
 
 configure -tmpdir [file join $root build tests]
-set scratch [file join [temporaryDirectory] record]
+set scratch [file join [temporaryDirectory] records_runs]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -32,37 +32,42 @@ set core_extracted ".subckt bq_core inp inn vdd gnd\nX0 c b inp npn13G2\nC0 inp 
 # source of a run
 test source-extracted {a core with wiring capacitors is the extracted layout} -body {
     write extracted/cells.spice ".subckt bq_bias a gnd\nC1 a gnd 1p\n.ends\n$core_extracted"
-    record::netlist_source [file join $scratch extracted]
+    records::netlist_source [file join $scratch extracted]
 } -result {extracted core}
 
 test source-schematic {a core without capacitors is the schematic, whatever the other cells hold} -body {
     write schematic/cells.spice ".subckt bq_bias a gnd\nC1 a gnd 1p\n.ends\n$core_schematic.subckt bq_buffer a gnd\nC2 a gnd 1p\n.ends\n"
-    record::netlist_source [file join $scratch schematic]
+    records::netlist_source [file join $scratch schematic]
 } -result schematic
 
 test source-no-core {a run without the core fails} -body {
     write nocore/cells.spice ".subckt bq_bias a gnd\n.ends\n"
-    record::netlist_source [file join $scratch nocore]
-} -returnCodes error -match glob -result {*simulated no bq_core}
+    records::netlist_source [file join $scratch nocore]
+} -returnCodes error -match glob -result {*simulated no bq_core and no bq_iq_core}
+
+test source-iq-core {a run of the IQ pair is the schematic} -body {
+    write iqcore/cells.spice ".subckt bq_iq_core inp inn vdd gnd\nxq1 c b inp npn13G2\n.ends\n"
+    records::netlist_source [file join $scratch iqcore]
+} -result schematic
 
 # missed rows
 test missed-rows {missed rows are kept and met rows are not} -body {
     set log [write sim.log "row gain, met on the schematic: 8.1 dB (at least 6) at typical\nrow gain, missed on the schematic: 5.2 dB (at least 6) at slow_cold rf_ghz=12.0\n"]
-    set record::root /
-    set missed [record::missed_rows $log]
-    set record::root $root
+    set records::root /
+    set missed [records::missed_rows $log]
+    set records::root $root
     set missed
 } -result {{row gain, missed on the schematic: 5.2 dB (at least 6) at slow_cold rf_ghz=12.0}}
 
 # S11 curve
 test s11-curve {a port voltage of 0.6 behind a matched source is 0.2 of reflection} -body {
     write match/match.txt "frequency v(rf) v(rf)\n8e9 0.6 0\n1.2e10 0.5 0.1\n"
-    record::s11_curve [file join $scratch match]
+    records::s11_curve [file join $scratch match]
 } -result {8 -13.979 12 -13.979}
 
 test s11-garbled {a match file with a missing field fails} -body {
     write badmatch/match.txt "frequency v(rf) v(rf)\n8e9 0.6 0\n9e9 0.6\n"
-    record::s11_curve [file join $scratch badmatch]
+    records::s11_curve [file join $scratch badmatch]
 } -returnCodes error -match glob -result {*line 3 has 2 fields, not 3}
 
 # runs of a sweep
@@ -70,18 +75,28 @@ test runs-matched {each corner and value finds its folder, and a missing run fin
     foreach {folder value} {typical_rf_ghz_8.0 8.0 typical_rf_ghz_12.0 12.0 slow_cold_rf_ghz_8.0 8.0} {
         write runs/spec/conversion/$folder/run.sp ".param rf_ghz = 10\n.param rf_ghz=$value\n.end\n"
     }
-    set record::root $scratch
-    set runs [record::runs runs conversion {typical slow_cold} rf_ghz {8 12}]
-    set record::root $root
+    set records::root $scratch
+    set runs [records::run_folders runs conversion {typical slow_cold} rf_ghz {8 12}]
+    set records::root $root
     lmap run $runs {list [lindex $run 0] [lindex $run 1] [file tail [lindex $run 2]]}
 } -result {{typical 8 typical_rf_ghz_8.0} {typical 12 typical_rf_ghz_12.0} {slow_cold 8 slow_cold_rf_ghz_8.0} {slow_cold 12 {}}}
 
+test runs-samples {each corner and mismatch sample finds its folder, and a missing one finds none} -body {
+    foreach folder {typical_sample_1 typical_sample_2 typical_sample_12 fast_hot_sample_1} {
+        write samples/spec/iq_chain/$folder/run.sp ".end\n"
+    }
+    set records::root $scratch
+    set runs [records::run_folders samples iq_chain {typical fast_hot} {} {} 2]
+    set records::root $root
+    lmap run $runs {list [lindex $run 0] [lindex $run 1] [file tail [lindex $run 2]]}
+} -result {{typical 1 typical_sample_1} {typical 2 typical_sample_2} {fast_hot 1 fast_hot_sample_1} {fast_hot 2 {}}}
+
 test header-source {runs of two sources are called mixed} -body {
-    dict get [record::header s11 cmd {typical} today {{extracted core} schematic} {}] source
+    dict get [records::header s11 cmd {typical} today {{extracted core} schematic} {}] source
 } -result {mixed: extracted core, schematic}
 
 test header-failed {a failure is kept on one line of the header} -body {
-    dict get [record::header s11 cmd {typical} today {} [list "typical: ngspice reported\n'Error'"]] status
+    dict get [records::header s11 cmd {typical} today {} [list "typical: ngspice reported\n'Error'"]] status
 } -result {failed: typical: ngspice reported 'Error'}
 
 # two-tone intercept
@@ -96,25 +111,25 @@ proc tone_row {level {status ok}} {
 }
 
 test intercept-known {the cube-law levels give the stage's own intercept} -body {
-    record::intercept [list [tone_row -30] [tone_row -27] [tone_row -24] [tone_row -21]] $tone_figures
+    records::intercept [list [tone_row -30] [tone_row -27] [tone_row -24] [tone_row -21]] $tone_figures
 } -match glob -result {0.00 dBm, the mean of the lower intercepts at -30, -27 dBm a tone*}
 
 test intercept-order {rows given top level first give the same intercept} -body {
-    record::intercept [list [tone_row -21] [tone_row -24] [tone_row -27] [tone_row -30]] $tone_figures
+    records::intercept [list [tone_row -21] [tone_row -24] [tone_row -27] [tone_row -30]] $tone_figures
 } -match glob -result {0.00 dBm, the mean of the lower intercepts at -30, -27 dBm a tone*}
 
 test intercept-failed-run {a failed level is left out and too few remain} -body {
-    record::intercept [list [tone_row -30] [list typical -27 - - - - - - - - - - failed] [tone_row -21]] $tone_figures
+    records::intercept [list [tone_row -30] [list typical -27 - - - - - - - - - - failed] [tone_row -21]] $tone_figures
 } -match glob -result {not found, fewer than two levels follow the cube law*}
 
 # compression of a power sweep
 test compression-known {the 1 dB point from rows given top level first, past a failed run} -body {
-    record::compression [list {typical -8 7.0 10 1.2 1.9 ok} {typical -10 8.0 10 1.2 1.9 ok} \
+    records::compression [list {typical -8 7.0 10 1.2 1.9 ok} {typical -10 8.0 10 1.2 1.9 ok} \
         {typical -12 - - - 1.9 failed} {typical -14 9.5 10 1.2 1.9 ok} {typical -30 10.0 10 1.1 1.7 ok}]
 } -result {-12.67 dBm available at the input, small-signal gain 10.0 dB at -30 dBm}
 
 test compression-none {a sweep that stays within 1 dB says so} -body {
-    record::compression [list {typical -30 10.0 10 1.1 1.7 ok} {typical -20 9.8 10 1.1 1.7 ok}]
+    records::compression [list {typical -30 10.0 10 1.1 1.7 ok} {typical -20 9.8 10 1.1 1.7 ok}]
 } -match glob -result {not found: the gain stays within 1.0 dB*}
 
 # plots

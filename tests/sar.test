@@ -15,7 +15,18 @@ proc write {path text} {
 # runner
 # A tree of its own beside a copy of benches/sar_bench.tcl, with stand-in sources, so
 # each way that a bench can end is met in a second.
-proc runner_tree {bench reset} {
+proc prints {name lines} {
+    set body [join [lmap line $lines {format {        $display("%s");} $line}] \n]
+    return "module $name;\n    initial begin\n$body\n        \$finish;\n    end\nendmodule"
+}
+
+proc runner_tree {bench reset {iq_bench ""} {iq_reset ""}} {
+    if {$iq_bench eq ""} {
+        set iq_bench [prints iq_sar_bench {{failures = 0}}]
+    }
+    if {$iq_reset eq ""} {
+        set iq_reset [prints iq_reset_test {{unknown_outputs = 0}}]
+    }
     set tree [file join [temporaryDirectory] sar_tree]
     file delete -force $tree
     file mkdir [file join $tree benches sar]
@@ -23,14 +34,12 @@ proc runner_tree {bench reset} {
     write [file join $tree model corners typical.sv] "package bq_model_corner;\nendpackage"
     write [file join $tree model bq_downconverter.sv] "module bq_downconverter;\nendmodule"
     write [file join $tree rtl bq_sar.sv] "module bq_sar;\nendmodule"
+    write [file join $tree rtl bq_iq_sar.sv] "module bq_iq_sar;\nendmodule"
     write [file join $tree benches sar sar_bench.sv] $bench
     write [file join $tree benches sar reset_test.sv] $reset
+    write [file join $tree benches sar iq_sar_bench.sv] $iq_bench
+    write [file join $tree benches sar iq_reset_test.sv] $iq_reset
     return $tree
-}
-
-proc prints {name lines} {
-    set body [join [lmap line $lines {format {        $display("%s");} $line}] \n]
-    return "module $name;\n    initial begin\n$body\n        \$finish;\n    end\nendmodule"
 }
 
 proc run_tree {tree} {
@@ -50,6 +59,16 @@ proc run_tree {tree} {
 test sar-runner-known {both figures, as the benches print them} -body {
     run_tree [runner_tree [prints sar_bench {{failures = 3}}] [prints reset_test {{unknown_outputs = 2}}]]
 } -result {0 {{failures = 3} {unknown_outputs = 2}}}
+
+test sar-runner-pair {the pair's failures and unknown outputs add to the single SAR's} -body {
+    run_tree [runner_tree [prints sar_bench {{failures = 3}}] [prints reset_test {{unknown_outputs = 2}}] \
+        [prints iq_sar_bench {{failures = 4}}] [prints iq_reset_test {{unknown_outputs = 1}}]]
+} -result {0 {{failures = 7} {unknown_outputs = 3}}}
+
+test sar-runner-pair-missing {a pair bench that never prints its figure fails} -body {
+    lindex [run_tree [runner_tree [prints sar_bench {{failures = 0}}] [prints reset_test {{unknown_outputs = 0}}] \
+        [prints iq_sar_bench {{pair calibrations checked: 3}}]]] 0
+} -result 1
 
 test sar-runner-compile {a bench that does not compile fails} -body {
     lindex [run_tree [runner_tree "module sar_bench;\n  initial begin\n    undeclared = 1;\n  end\nendmodule" \

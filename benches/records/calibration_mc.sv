@@ -74,7 +74,7 @@ module calibration_mc;
         lon = -lop;
     end
 
-    // the drawn samples, one instance each, written by tools/record_model.tcl
+    // the drawn samples, one instance each, written by tools/records.tcl
     `include "calibration_samples.svh"
 
     // release between clock edges, then run past the latest done and its reading
