@@ -163,5 +163,32 @@ test plot-compression {the picture of two records names both and their sources} 
         [regexp -all {with linespoints} $text]
 } -result {1 1 2}
 
+test plot-compression-corner {the title names the corner of the transistor record} -body {
+    set transistor [records::read_table [write transistor_sc.txt "# record: compression\n# command: c\n# corner: slow_cold\n# date: d1\n# source: extracted core (x)\n# status: complete\ncorner rf_dbm gain_db\nslow_cold -30 8.9\nslow_cold -10 7.1\n"]]
+    set model [records::read_table [write model_sc.txt "# record: model_p1db\n# command: c\n# corner: slow_cold\n# date: d2\n# source: model (y)\n# status: complete\ncorner input_dbm gain_db\nslow_cold -40 9.0\nslow_cold -10 7.0\n"]]
+    regexp {9.9 GHz LO, slow_cold} [plot::compression $transistor $model]
+} -result 1
+
+proc iq_table {name rows} {
+    set text "# record: iq_gain_rf\n# command: signoff sim signoff/bq_iq.toml iq_conversion\n# corner: typical, slow_cold\n"
+    append text "# date: 2026-01-01 00:00 UTC\n# source: schematic (x)\n# status: complete\n"
+    append text "corner rf_ghz gain_i_db gain_q_db irr_db\n" [join $rows \n] \n
+    records::read_table [write $name $text]
+}
+
+test plot-iq-gain {each corner gives an I and a Q line, and the limit one more} -body {
+    set text [plot::iq_gain_rf [iq_table iq.txt {{typical 8 8.9 8.8 38} {typical 12 8.4 8.5 36} {slow_cold 8 7.2 7.1 35}}]]
+    list [regexp -all {with linespoints} $text] [regexp -all {title 'typical Q'} $text] [regexp {6 with lines} $text]
+} -result {4 1 1}
+
+test plot-iq-irr {image rejection is drawn one line a corner with the 30 dB limit} -body {
+    set text [plot::iq_irr_rf [iq_table iq_irr.txt {{typical 8 8.9 8.8 38} {slow_cold 8 7.2 7.1 35}}]]
+    list [regexp -all {with linespoints} $text] [regexp {30 with lines} $text]
+} -result {2 1}
+
+test plot-iq-no-gain {a record whose every run failed gives no gain plot} -body {
+    plot::iq_gain_rf [iq_table iq_failed.txt {{typical 8 - - -}}]
+} -returnCodes error -match glob -result {*has no gain of either path}
+
 file delete -force $scratch
 cleanupTests

@@ -141,7 +141,8 @@ proc plot::compression {transistor model} {
         }
         lappend series $points $name $colour
     }
-    set text [preamble $transistor "Conversion gain against RF power, 10 GHz RF, 9.9 GHz LO, typical" \
+    set corner [lindex [records::column $transistor corner] 0]
+    set text [preamble $transistor "Conversion gain against RF power, 10 GHz RF, 9.9 GHz LO, $corner" \
         "RF power available at the delta port, dBm" "conversion gain, dB"]
     variable generator
     append text \n "set bmargin 6"
@@ -156,6 +157,57 @@ proc plot::compression {transistor model} {
         incr index
     }
     append text \n "plot [join $curves {, }]"
+}
+
+# the IQ pair
+proc plot::iq_irr_rf {table} {
+    set text [preamble $table "IQ image rejection against RF, LO 100 MHz below, ideal 90 degree combiner" \
+        "RF, GHz" "image rejection, dB"]
+    append text \n "set yrange \[0:*\]" \n "set key bottom center horizontal" \n \
+        [corner_lines $table rf_ghz irr_db 30 "at least 30 dB at 10 GHz"]
+}
+
+# I path solid, Q path dashed, one colour a corner
+proc plot::iq_gain_rf {table} {
+    variable corners
+    variable colours
+    set text [preamble $table "IQ conversion gain of each path against RF, LO 100 MHz below" \
+        "RF, GHz" "conversion gain, dB"]
+    append text \n "set yrange \[0:*\]" \n "set key bottom center horizontal"
+    set curves {}
+    foreach corner $corners {
+        foreach {column path dash} {gain_i_db I 1 gain_q_db Q 2} {
+            set points [series $table $corner rf_ghz $column]
+            if {![llength $points]} continue
+            append text \n [block ${corner}_$path $points]
+            lappend curves "\$${corner}_$path with linespoints dt $dash lw 2 pt 7 ps 0.6 lc rgb '[dict get $colours $corner]' title '$corner $path'"
+        }
+    }
+    if {![llength $curves]} {
+        error "record [dict get $table path] has no gain of either path"
+    }
+    lappend curves "6 with lines dt 3 lw 1.5 lc rgb '#555555' title 'at least 6 dB at 10 GHz'"
+    append text \n "plot [join $curves {, }]"
+}
+
+proc plot::iq_irr_lo {table} {
+    set text [preamble $table "IQ image rejection against LO drive, 10 GHz RF, 9.9 GHz LO" \
+        "LO power available into 100 ohm differential, dBm" "image rejection, dB"]
+    append text \n "set yrange \[0:*\]" \n "set key bottom center horizontal" \n \
+        [corner_lines $table lo_dbm irr_db 30 "at least 30 dB"]
+}
+
+proc plot::iq_mismatch {table width} {
+    set values [lsearch -all -inline -not -exact [records::column $table irr_db allow] -]
+    set bins {}
+    foreach {low count} [records::histogram $values $width] {
+        lappend bins [list [expr {$low + 0.5 * $width}] $count]
+    }
+    set text [preamble $table "IQ image rejection after calibration, [llength $values] mismatch samples, typical" \
+        "image rejection at 10 GHz, dB" "samples"]
+    append text \n "set key top left" \n "set boxwidth [expr {0.9 * $width}]" \n "set style fill solid 0.6" \n \
+        [block bins $bins] \n \
+        "plot \$bins using 1:2 with boxes lc rgb '#1f5fa8' title 'samples a [format %g $width] dB bin'"
 }
 
 proc plot::histogram {table width} {
@@ -211,20 +263,29 @@ if {[info script] eq $::argv0} {
         gain_lo.txt {corner lo_dbm gain_db} {plot::gain_lo $table} records_gain_lo.png \
         s11.txt {corner frequency_ghz s11_db} {plot::s11 $table} records_s11.png \
         two_tone_spectrum.txt {tone_dbm frequency_mhz if_dbm} {plot::spectrum $table $option(level)} records_two_tone.png \
-        calibration_mc.txt {residual_mv} {plot::histogram $table $option(bin)} records_offset_histogram.png]
+        calibration_mc.txt {residual_mv} {plot::histogram $table $option(bin)} records_offset_histogram.png \
+        iq_gain_rf.txt {corner rf_ghz irr_db} {plot::iq_irr_rf $table} records_iq_irr_rf.png \
+        iq_gain_rf.txt {corner rf_ghz gain_i_db gain_q_db} {plot::iq_gain_rf $table} records_iq_gain_rf.png \
+        iq_lo.txt {corner lo_dbm irr_db} {plot::iq_irr_lo $table} records_iq_irr_lo.png \
+        iq_mismatch.txt {irr_db} {plot::iq_mismatch $table 1.0} records_iq_irr_histogram.png]
     set failed 0
 
-    # the one picture drawn from two records
-    set png [file join $option(out) records_compression.png]
-    if {[catch {
-        set transistor [records::read_table [file join $option(records) compression.txt] {corner rf_dbm gain_db}]
-        set model [records::read_table [file join $option(records) model_p1db.txt] {corner input_dbm gain_db}]
-        plot::render [plot::compression $transistor $model] $png $option(work)
-    } message]} {
-        puts stderr "plot $png: $message"
-        set failed 1
-    } else {
-        puts "plot $png from compression.txt and model_p1db.txt"
+    # the pictures drawn from two records, transistors beside the model
+    foreach {transistor_name model_name png} {
+        compression.txt model_p1db.txt records_compression.png
+        compression_slow_cold.txt model_p1db_slow_cold.txt records_compression_slow_cold.png
+    } {
+        set png [file join $option(out) $png]
+        if {[catch {
+            set transistor [records::read_table [file join $option(records) $transistor_name] {corner rf_dbm gain_db}]
+            set model [records::read_table [file join $option(records) $model_name] {corner input_dbm gain_db}]
+            plot::render [plot::compression $transistor $model] $png $option(work)
+        } message]} {
+            puts stderr "plot $png: $message"
+            set failed 1
+        } else {
+            puts "plot $png from $transistor_name and $model_name"
+        }
     }
 
     foreach {name columns command png} $plots {
