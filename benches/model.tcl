@@ -12,7 +12,7 @@ set pi [expr {acos(-1)}]
 
 # fit settings
 # The polynomial spans give the small-signal slope and cubic, and the limiters are fitted
-# to the whole sweep around them. The followers saturate harder than the input pair, so
+# to the whole sweep around them. The followers saturate harder than the input stage, so
 # their limiter has the higher order.
 set input_span_v 0.08
 set follower_span_v 0.2
@@ -116,23 +116,25 @@ proc tones {image record tones level stop_ns} {
 if {[catch {
     set started [clock milliseconds]
 
-    # input pair
-    block input_dc
-    set sweep [modelfit::read_sweep [file join $folder input_dc.txt] v-sweep]
+    # input pair and quad, collector currents with the quad held
+    # A rising drive lowers the collector current of its own side, so the difference is
+    # taken n less p to keep the sense of the drive.
+    block stage_dc
+    set sweep [modelfit::read_sweep [file join $folder stage_dc.txt] v-sweep]
     set drive [modelfit::column $sweep v-sweep]
     set current [lmap p [modelfit::column $sweep current_p] n [modelfit::column $sweep current_n] {
-        expr {($p - $n) / 2.0}
+        expr {($n - $p) / 2.0}
     }]
     set input [modelfit::odd_polynomial {*}[modelfit::within $drive $current $input_span_v] $polynomial_order]
     lassign $input input_a1 input_a3
     if {$input_a1 <= 0 || $input_a3 >= 0} {
-        error "input pair fit $input is not a compressing transfer"
+        error "input stage fit $input is not a compressing transfer"
     }
     lassign [modelfit::limiter_fit $drive $current $input_a1 $input_a3 $input_order {*}$knee_bounds] \
         input_slope input_knee
     set input_error [modelfit::limiter_residual $input_a1 $input_a3 $input_slope $input_knee $input_order $drive $current]
     if {$input_error > $limiter_error_limit} {
-        error "input pair limiter misses its sweep by [format %.3f $input_error] of full scale"
+        error "input stage limiter misses its sweep by [format %.3f $input_error] of full scale"
     }
     measure::report input_fit_error $input_error
 
