@@ -1,0 +1,58 @@
+buckle-quad iq pair delta-port match, 8 to 12 GHz, both quads held in one switch state
+.include $ROOT/cells/bq_iq_downconverter.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/idle_logic.inc
+.options method=gear reltol=1e-4 rshunt=1e12
+
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vlogic}
+
+* rf generator, open-circuit ac 1 behind 50 ohm
+vrf rfsource 0 dc 0 ac 1
+rrf rfsource rf 50
+
+* lo held: the terminated lo nodes driven dc-coupled through 50 ohm a side from 0.6 V
+* either side of the common mode, in the Norton form, 12 mA beside 50 ohm to locm. The
+* polyphase carries only base current at dc, so both quads take the same state.
+iholdp xdut.locm xdut.lobp dc 12m
+iholdn xdut.lobn xdut.locm dc 12m
+rholdp xdut.lobp xdut.locm 50
+rholdn xdut.lobn xdut.locm 50
+rlop lop 0 50
+rlon lon 0 50
+
+* if loads, 100 ohm differential each
+xloadip ifip ifimid 0 rsil w=2u l=13.2u
+xloadin ifin ifimid 0 rsil w=2u l=13.2u
+xloadqp ifqp ifqmid 0 rsil w=2u l=13.2u
+xloadqn ifqn ifqmid 0 rsil w=2u l=13.2u
+
+xlogici trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 cmpi_clk cmpi vlogic 0 idle_logic
+xlogicq trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 cmpq_clk cmpq vlogic 0 idle_logic
+
+xdut rf lop lon ifip ifin ifqp ifqn trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5
++ cmpi_clk cmpq_clk cmpi cmpq vdd vlogic 0 bq_iq_downconverter
+
+* absolute temperature for the thermal voltage
+babsolute absolute 0 v = temper + 273.15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+* each quad's held state, read as its off units' vbe and the on to off ratio that the
+* base voltage difference gives
+let thermal = 1.380649e-23 * v(absolute) / 1.602177e-19
+let quad_off_vbe_i_v = max(v(xdut.loin) - v(xdut.xcore.quadip), v(xdut.loin) - v(xdut.xcore.quadin))
+let quad_off_vbe_q_v = max(v(xdut.loqn) - v(xdut.xcore.quadqp), v(xdut.loqn) - v(xdut.xcore.quadqn))
+let quad_ratio_i = exp((v(xdut.loip) - v(xdut.loin)) / thermal)
+let quad_ratio_q = exp((v(xdut.loqp) - v(xdut.loqn)) / thermal)
+echo "quad_off_vbe_i_v = $&quad_off_vbe_i_v"
+echo "quad_off_vbe_q_v = $&quad_off_vbe_q_v"
+echo "quad_ratio_i = $&quad_ratio_i"
+echo "quad_ratio_q = $&quad_ratio_q"
+ac lin 41 8e9 12e9
+wrdata iq_match.txt v(rf)
+.endc
+.end
