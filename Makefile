@@ -1,15 +1,19 @@
 CONFIG := signoff/buckle_quad.toml
-CONFIGS := signoff/bq_core.toml $(CONFIG)
+IQ_CONFIG := signoff/bq_iq.toml
+CONFIGS := signoff/bq_core.toml $(CONFIG) $(IQ_CONFIG)
 TCLSH ?= tclsh
 IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 
-GENERATED := cells/bq_coupler.spice benches/hbt_probes.inc
+GENERATED := cells/bq_coupler.spice benches/hbt_probes.inc benches/iq_hbt_probes.inc
 SAR_IMAGE := build/sar/bq_sar.vvp
+IQ_SAR_IMAGE := build/sar/bq_iq_sar.vvp
+LAYOUT_GDS := build/layout/bq_core.gds
 
-.PHONY: all generated sar test signoff pending check blocks crossings clean
+.PHONY: all generated sar test signoff pending check minutes blocks crossings clean
 
-all: generated sar
+# everything the chain simulates, the drawn core among it
+all: generated sar $(LAYOUT_GDS)
 	signoff sim $(CONFIG) chain --corner typical
 
 generated: $(GENERATED)
@@ -20,11 +24,19 @@ cells/bq_coupler.spice: tools/bq_coupler_gen.tcl
 benches/hbt_probes.inc: tools/hbt_probes.tcl $(filter-out cells/bq_coupler.spice,$(wildcard cells/*.spice))
 	$(TCLSH) tools/hbt_probes.tcl -top bq_downconverter -instance xdut -cells cells -output $@
 
-sar: $(SAR_IMAGE)
+benches/iq_hbt_probes.inc: tools/hbt_probes.tcl $(filter-out cells/bq_coupler.spice,$(wildcard cells/*.spice))
+	$(TCLSH) tools/hbt_probes.tcl -top bq_iq_downconverter -instance xdut -cells cells -output $@
+
+sar: $(SAR_IMAGE) $(IQ_SAR_IMAGE)
 
 $(SAR_IMAGE): rtl/bq_sar.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# the pair as d_cosim takes it, through its one input and one output vector
+$(IQ_SAR_IMAGE): rtl/bq_sar.sv rtl/bq_iq_sar.sv benches/sar/bq_iq_sar_vectors.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s bq_iq_sar_vectors -o $@ $^
 
 # the committed generated files are tested as they are, so a stale one fails
 test:
@@ -39,7 +51,12 @@ pending:
 
 check: test sar layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory minutes || status=1; exit $$status
+
+# core-minutes of each bench in the last signoff run of every configuration
+minutes:
+	@$(TCLSH) tools/bench_minutes.tcl $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 # review runs at the corners that bind, outside CI
 blocks: generated sar layout
@@ -70,10 +87,16 @@ crossings: generated sar layout
 	done > $(CROSSING_OUT)/results.txt 2>&1 || status=1; \
 	cat $(CROSSING_OUT)/results.txt; exit $$status
 
-# the drawn core, from the kit's device generators and its npn13G2 cell
+# the drawn core, from the kit's device generators and its npn13G2 cell; layout always
+# draws it again, and the file target only where it is missing or older than its script
 .PHONY: layout layout_png
+MAGIC_LAYOUT := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bq_core.tcl
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bq_core.tcl
+	$(MAGIC_LAYOUT)
+
+$(LAYOUT_GDS): layout/bq_core.tcl
+	$(MAGIC_LAYOUT)
 
 layout_png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/bq_core.gds doc/bq_core_layout.png

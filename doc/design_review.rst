@@ -6,8 +6,10 @@ the plan. Each finding below was shown with a failing case worked by hand, and t
 was corrected before the first circuit. A second reading of the corrected plan gave R12
 and R13. The first cut was then read as netlists and waveforms and run again outside CI,
 which gave R14 to R18, and a reading of the plan revised for them gave R19 to R22. A
-crossing run gave R23. The last column names the test or run that covers the finding
-now.
+crossing run gave R23. The signed-off converter was then read again, its whole CI was
+run on a clean clone, and its README was followed on a clean clone, which gave R24 to
+R26, and the plan of the IQ pair was read by a reviewer who had no part in it, which
+gave R27 to R30. The last column names the test or run that covers the finding now.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +190,61 @@ now.
      - ``sar_bench`` (releases between edges, at an edge, 150 ps before and 300 ps
        after one, and a reset asserted mid-calibration), the ``sar_flow`` timing of
        ``rst``, and ``chain`` and ``calibration`` at typical giving one code.
+   * - R24
+     - ``make``, the README's first command, fails on a clean clone, because its target
+       builds the generated files and the SAR image but not ``build/layout/bq_core.gds``,
+       which the chain simulates.
+     - serious
+     - The default target depends on the drawn core's GDS, and ``.ci/run`` runs ``make``
+       on a clone of its own beside ``make check``.
+     - ``.ci/run``, which fails where either command fails.
+   * - R25
+     - The model's IIP3 read +1.35 dBm at typical against -1.05 dBm on the transistors,
+       and its P1dB -13.4 against -11.6 dBm, because the input drive was held at the end
+       of a ±80 mV fit and the followers' compression was missing.
+     - serious
+     - The input stage is fitted over ±0.6 V with a smooth limiter that keeps the slope
+       and the cubic of the small-signal fit, and the followers' DC transfer from the
+       ``model`` testbench joins the model.
+     - The model records beside the transistor two-tone and compression records at
+       typical and slow_cold (``doc/records.rst``), and model_agreement at every corner.
+   * - R26
+     - The whole CI took 34.5 minutes on 8 cores on a slower machine, 220 core-minutes,
+       120 of them in calibration, and the IQ pair adds about 80, which a 2-core machine
+       cannot finish inside CI's 120 minutes.
+     - moderate
+     - Calibration's cost per run comes down by a quarter (``xtrtol`` 2 under the SAR's
+       bridges, a 100 ps first step, the release 4 ns ahead of a clock edge), the IQ
+       configuration is built around one chain bench, and each bench's core-minutes are
+       printed by ``make check``.
+     - The whole run's wall time and core-minutes in the README.
+   * - R27
+     - A 1 GHz calibration LO gives the IQ quads 3.7 dB more base drive than 0 dBm at
+       9.9 GHz, and with the 90 and 270 degree inputs at the common mode the Q quad sees
+       only 0.06 V, so a code found at 1 GHz misses the offset in operation.
+     - serious
+     - Both inputs of each polyphase pair come from one LO side, the ``iq_chain``
+       testbench sets its 1 GHz generator so that the quads see the base amplitude of
+       0 dBm at 9.9 GHz at that corner, and each path's offset is read at 9.9 GHz too.
+     - The rows iq_offset and iq_operating_offset.
+   * - R28
+     - Two polyphase stages with rsil lose quadrature at the passive crossings, up to 12
+       degrees at 8 GHz, so the image rejection falls to about 20 dB.
+     - serious
+     - Three stages of rppd and cap_cmim, whose RC product moves by 0.80 to 1.22 of
+       typical against 0.61 to 1.48 with rsil.
+     - The row iq_quadrature at every corner, and the polyphase at both passive
+       crossings (``doc/lo_quadrature.rst``).
+   * - R29
+     - Two follower pairs at 4 mA a side put the IQ pair at about 18.3 mA, over the
+       specification's 16 mA.
+     - serious
+     - The IQ pair's followers run at 3.2 mA a side (``bq_iq_buffer``).
+     - The row iq_supply.
+   * - R30
+     - Eight CB units of 0.25 mA would give 54.9 ohm of input resistance at slow_cold and
+       about 95 fF on each emitter node.
+     - moderate
+     - ``bq_iq_core`` keeps the signed-off emitter network of four units and sends the
+       collectors of one unit a side to each quad.
+     - The row iq_s11.

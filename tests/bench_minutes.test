@@ -7,6 +7,9 @@ source [file join $root tools bench_minutes.tcl]
 configure -tmpdir [file join $root build tests]
 file mkdir [temporaryDirectory]
 
+# the runs end around now, as a link made in the test is dated now
+set base [expr {[clock seconds] - 300}]
+
 # a run folder whose first and last files are the given seconds apart
 proc run_folder {top path first last} {
     set folder [file join $top {*}$path]
@@ -15,7 +18,7 @@ proc run_folder {top path first last} {
         set file [file join $folder $name]
         set channel [open $file w]
         close $channel
-        file mtime $file [expr {1800000000 + $seconds}]
+        file mtime $file [expr {$::base + $seconds}]
     }
 }
 
@@ -52,6 +55,16 @@ test minutes-other-folder {a run outside spec/ is named by the folder above it} 
     run_folder $top {cells bq_iq_core} 0 60
     lrange [lindex [bench_minutes::table [bench_minutes::runs $top]] 0] 0 1
 } -result {cells 2}
+
+test minutes-link {a link to an older file does not stretch the run} -body {
+    set top [fresh minutes_link]
+    run_folder $top {spec chain typical} 250 370
+    set old [file join $top old.vvp]
+    close [open $old w]
+    file mtime $old 1700000000
+    file link -symbolic [file join $top spec chain typical cosim1] $old
+    format %.1f [lindex [bench_minutes::table [bench_minutes::runs $top]] 0 2]
+} -result 2.0
 
 test minutes-missing {a missing folder fails} -body {
     bench_minutes::runs [file join [temporaryDirectory] minutes_absent]

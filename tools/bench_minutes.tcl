@@ -5,7 +5,8 @@ namespace eval bench_minutes {}
 
 # run folders
 # Each run of a bench is a folder that holds the command line of its tool (NAME.log.cmd).
-# Its time is from the first file written to the last, in seconds.
+# Its time is from the first file written to the last, in seconds, read from the files
+# themselves and not from what a link points to (the SAR image is linked into each run).
 proc bench_minutes::runs {top} {
     if {![file isdirectory $top]} {
         error "no run folder $top"
@@ -16,7 +17,7 @@ proc bench_minutes::runs {top} {
         set pending [lassign $pending folder]
         set files [glob -nocomplain -type f -directory $folder *]
         if {[llength [lsearch -all -inline -glob $files *.log.cmd]]} {
-            set times [lmap path $files {file mtime $path}]
+            set times [lmap path $files {file lstat $path status; set status(mtime)}]
             set seconds [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
             lappend runs [list [Bench $top $folder] $seconds]
         }
