@@ -318,3 +318,100 @@ within 0.37 mV (0.16 mV before the change) and the offsets before trim within 0.
 ``xtrtol`` 7 took half the iterations away but moved the offsets by 0.8 mV and the
 chain's gain by 0.16 dB, and the trapezoidal rule with ``xtrtol`` 7 stopped at fast_hot
 on a time step too small, so neither is used. The chain keeps its own settings.
+
+IQ pair
+-------
+
+The figures below are from schematic runs of the IQ pair, each named with its command.
+
+Polyphase poles placed without their loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first polyphase had three 200 ohm stages with poles at 5.2, 9.3 and 16.8 GHz and
+read 0.91 degrees of quadrature error at typical with an 8 dB LO return loss, against
+a stand-in load. Each stage loads the one before it and the quad bases load the last,
+so the notches moved, and the low first-stage resistance loaded the termination. The
+poles were placed again with the loads included (6.9, 10.7 and 16.6 GHz) and the last
+stage raised to 390 ohm, which gives 0.43 to 0.45 degrees at every corner and at both
+passive crossings (``signoff sim signoff/bq_iq.toml iq_quadrature``, and
+``tools/crossing.tcl`` with ``benches/iq_quadrature.sp``).
+
+Two rppd stages
+~~~~~~~~~~~~~~~
+
+With rppd in place of rsil the RC product spans 0.80 to 1.22 of typical over the
+corners and crossings, and the best two-stage design still left 2.4 degrees at every
+corner. A third stage is used.
+
+One-point .ac sweeps
+~~~~~~~~~~~~~~~~~~~~
+
+The polyphase's drive figures first failed with "waveform has no samples", because
+ngspice sweeps one point for ``ac lin 2`` and a waveform file needs two. The bench
+sweeps three points.
+
+Crossing decks that print only from the post script
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tools/crossing.tcl`` refuses a run whose deck prints no figure of its own, and every
+figure of ``iq_quadrature`` came from its post script. The deck now prints the quad
+bases' common mode and its drop from ``locm``.
+
+SAR co-simulation started twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``iq_chain`` ran an .op and an .ac of the LO path ahead of its transient to
+set the calibration generator. Each analysis started the Icarus image again, which
+refused ("This VVP simulation has already run and can not be reused"), so the SAR pair
+would have stood still in the transient. The level is now set from two short probe
+tones inside the transient, 4 ns at 9.9 GHz and 8 ns at 1 GHz, 500 ns ahead of the
+calibration LO, each read by projection over whole periods. An rms measurement of
+the 1 GHz probe had read 8% apart between runs and was replaced by that projection.
+
+IQ chain run time
+~~~~~~~~~~~~~~~~~
+
+The first ``iq_chain`` took 8.2 to 8.4 minutes a sample at typical on a loaded
+machine. ``xtrtol`` 7 brought it to 4.4 minutes but read the gain 0.85 dB low at
+reltol 1e-3, so the chain keeps ngspice's trtol of 1 and runs at reltol 1e-3 with
+shorter windows (the offset over 10 LO periods from 10 ns after ``done``, the switch
+to 9.9 GHz 22 ns after ``done``, 10 ns of settling). It takes about 5 minutes a run
+and reads the gain about 0.12 dB below the conversion deck at reltol 1e-4.
+
+Model linearity at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model refitted over the whole drive read its IIP3 0.65 to 1.70 dB above the
+transistor two-tone levels at slow_cold, because its input transfer came from the
+emitter current, which falls behind the collector current above about 0.3 V of drive.
+The input transfer is now fitted to the collector current of the input pair and quad
+together, which brings every level within 0.83 dB (``doc/model.rst``, Fits of the
+input stage).
+
+Model over the whole drive
+--------------------------
+
+Free fits of the limiter
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fit of the input transfer over ±0.6 V with the slope, the cubic and the knee all free
+put the cubic at -7.6 to -21 V⁻² of the slope, against -4.76 V⁻² from the small-signal
+polynomial, which moves IIP3 by 2 dB or more. The slope and the cubic are now taken from
+the fifth-order fit over ±80 mV and only the large-signal slope and the knee are fitted
+(``tools/modelfit.tcl``). The fit refuses order 1, where knee and cubic merge.
+
+Followers sharper than tanh
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A tanh missed the followers' DC sweep by 6.8% of full scale and the order-2 limiter by
+7.1%, because the followers run out of sink current abruptly. Order 4 misses by 2.2%
+at typical (``signoff sim signoff/buckle_quad.toml model``).
+
+Parameter sets of another model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model bench after the new parameters failed in Icarus, because the committed
+packages in ``model/corners/`` had no ``FOLLOWER_A3`` and the bench compiles the
+committed package as well as its own. ``make model_corners`` now copies each run's
+package even from a failed run and asks for a second run, so every committed package is
+that of a passing run.

@@ -4,8 +4,8 @@ Records
 The down-converter holds its conversion gain within 0.5 dB from 8 to 12 GHz at every
 corner, loses less than 0.4 dB when the LO drive falls from 0 to -6 dBm, and keeps the
 delta-port S11 at -12.7 dB or better across the band. Its IIP3 on the transistors is
--1.05 dBm at typical, 2.4 dB below the model's, and the model's calibration leaves at most
-2.84 mV of IF offset in 1,000 samples. These sweeps are too long for CI. Each is a make
+-1.05 dBm at typical, 0.21 dB below the model's, and the model's calibration leaves at
+most 2.84 mV of IF offset in 1,000 samples. These sweeps are too long for CI. Each is a make
 target of ``mk/records.mk`` that writes a table under ``doc/records/``, whose head gives
 the command, corner, date and source of its runs, and a failed run stays in the table
 as failed and makes the target exit non-zero. Every record below completed without a
@@ -65,20 +65,34 @@ fixed seed.
      - extracted core
      - 2026-12-23 17:44
      - input 1 dB compression -11.63 dBm
-   * - ``model_p1db.txt``
+   * - ``two_tone_slow_cold.txt``
+     - ``record_two_tone_slow_cold``
+     - ``signoff sim ... two_tone --corner slow_cold --at tone_dbm=-33,-30,-27,-24,-21,-18 -j 1``
+     - slow_cold
+     - extracted core
+     - 2026-12-23 22:00
+     - IIP3 not found by the cube-law rule, -2.46 to -3.28 dBm from -33 to -24 dBm a tone
+   * - ``compression_slow_cold.txt``
+     - ``record_compression_slow_cold``
+     - ``signoff sim ... conversion --corner slow_cold --at rf_dbm=-30,-20,-17,-14,-12,-10,-8 -j 1``
+     - slow_cold
+     - extracted core
+     - 2026-12-23 22:19
+     - input 1 dB compression -13.21 dBm
+   * - ``model_p1db.txt``, ``model_p1db_slow_cold.txt``
      - ``record_model_p1db``
      - Icarus, ``benches/model/tones.sv``, one tone from -40 to 0 dBm
-     - typical
+     - typical, slow_cold
      - model
-     - 2026-12-23 17:57
-     - input 1 dB compression -13.40 dBm
-   * - ``model_two_tone.txt``
+     - 2026-12-23 23:28
+     - input 1 dB compression -11.74 and -13.14 dBm
+   * - ``model_two_tone.txt``, ``model_two_tone_slow_cold.txt``
      - ``record_model_two_tone``
      - Icarus, ``benches/model/tones.sv``, two tones at the levels of ``two_tone.txt``
-     - typical
+     - typical, slow_cold
      - model
-     - 2026-12-23 17:57
-     - IIP3 +1.35 dBm
+     - 2026-12-23 23:28
+     - IIP3 -0.84 and -2.07 dBm
    * - ``calibration_mc.txt``
      - ``record_calibration_mc``
      - Icarus, ``benches/records/calibration_mc.sv`` with ``rtl/bq_sar.sv``, 1,000 samples, seed 1
@@ -87,8 +101,8 @@ fixed seed.
      - 2026-12-23 17:57
      - worst residual offset 2.84 mV
 
-``make records`` runs the five transistor records and ``make model_records`` the three on
-the model. ``make plots`` draws the pictures below from the tables alone with
+``make records`` runs the transistor records and ``make model_records`` those on the
+model, all through ``tools/records.tcl``. ``make plots`` draws the pictures below from the tables alone with
 ``tools/plot_records.tcl``, which needs gnuplot (Debian package gnuplot-nox, pngcairo
 terminal). Each picture names its generator, its record and its source at its foot.
 
@@ -188,29 +202,49 @@ within 0.3 with each neighbouring level (``records::cube_law``).
      - -59.6
      - -49.7
      - -39.1
-   * - IIP3 at this level, transistors, dBm
+   * - IIP3 at this level, transistors, typical, dBm
      - -0.49
      - -0.76
      - -0.93
      - -1.17
      - -1.65
      - -2.59
-   * - IIP3 at this level, model, dBm
-     - 1.42
-     - 1.40
-     - 1.34
-     - 1.23
-     - 1.02
-     - -7.11
+   * - IIP3 at this level, model, typical, dBm
+     - -0.72
+     - -0.75
+     - -0.84
+     - -1.03
+     - -1.48
+     - -2.56
+   * - IIP3 at this level, transistors, slow_cold, dBm
+     - -2.46
+     - -2.67
+     - -2.89
+     - -3.28
+     - -4.04
+     - -5.05
+   * - IIP3 at this level, model, slow_cold, dBm
+     - -1.96
+     - -2.04
+     - -2.20
+     - -2.52
+     - -3.22
+     - -4.46
 
 On the transistors the IM3 slopes between neighbouring levels are 3.1 to 3.5 dB/dB, so
-the intercept falls slowly as the level rises, and only -27 and -24 dBm meet the 0.3
-tolerance on both sides. At -33 dBm the IM3 product lies only 5 dB above the empty line
-at 25 MHz (-94 dBm), which sets the floor of these runs. The IIP3 of -1.05 dBm meets the specification's -8 dBm and
-its stretch of -4 dBm. The model gives +1.35 dBm over -33 to -24 dBm, where its IM3
-follows the cube law within 0.12 dB/dB, because its third-order term is the input pair's
-alone. At -18 dBm a tone the model's drive passes the end of its fitted input span, and
-its IM3 jumps by 8 dB/dB.
+the intercept falls slowly as the level rises. At typical only -27 and -24 dBm meet the
+0.3 tolerance on both sides, which gives an IIP3 of -1.05 dBm. At slow_cold the slopes
+are 3.13 to 3.48 dB/dB and no two neighbouring levels meet the tolerance, so the record
+gives no single IIP3, and the intercepts run from -2.46 to -3.28 dBm over -33 to -24 dBm
+a tone. At -33 dBm the IM3 product lies only 5 dB above the empty line at 25 MHz
+(-94 dBm), which sets the floor of these runs. Every level meets the specification's
+-8 dBm and its stretch of -4 dBm except the two highest at slow_cold, which lie beyond
+the range where an intercept is defined.
+
+The model's input stage is fitted to the DC transfer of the input pair and quad together
+over ±0.6 V of drive, and its followers to their own DC transfer (``doc/model.rst``). It
+gives -0.84 dBm at typical and -2.07 dBm at slow_cold, and at every level it lies within
+0.23 dB of the transistors at typical and within 0.50 to 0.83 dB at slow_cold.
 
 .. image:: records_two_tone.png
 
@@ -221,15 +255,16 @@ Compression
 -----------
 
 The ``conversion`` testbench takes ``rf_dbm`` (default -30). On the transistors the gain
-falls from 10.32 dB at -30 dBm to 9.47 dB at -12 dBm and 8.68 dB at -10 dBm, an input
-1 dB compression point of -11.63 dBm, with the highest Vce rising to 1.20 V at -8 dBm. The
-model compresses at -13.40 dBm, and above it the output holds near -2.8 dBm. Its input
-current is held at the ends of the fitted span of the emitter drive (``INPUT_SPAN_V``,
-80 mV), which a single tone reaches at about -15 dBm, so the model's compression marks
-the end of its fitted range rather than the circuit's. The model is therefore used for
-levels up to about -17 dBm, where its gain lies within 0.12 dB of the transistors'.
+falls from 10.32 dB at -30 dBm to 9.47 dB at -12 dBm and 8.68 dB at -10 dBm at typical, an
+input 1 dB compression point of -11.63 dBm, with the highest Vce rising to 1.20 V at
+-8 dBm. At slow_cold the point is -13.21 dBm, and at -8 dBm the gain has fallen to
+4.91 dB, which the record lists as a missed gain row, because the gain row is judged at
+-30 dBm only. The model compresses at -11.74 dBm at typical and -13.14 dBm at slow_cold,
+within 0.11 and 0.07 dB of the transistors.
 
 .. image:: records_compression.png
+
+.. image:: records_compression_slow_cold.png
 
 Calibration Monte Carlo
 -----------------------

@@ -176,6 +176,42 @@ test paths-larger-offset-orders {the larger path offset is found in either order
     list [wave::worst {0.84 2.61} max] [wave::worst {2.61 0.84} max]
 } -result {{2.61 1} {2.61 0}}
 
+# conversion of both paths, IF outputs built directly at 100 MHz
+proc outputs {amplitude ratio_db lag_deg} {
+    set time [grid 20e-9 8000]
+    set pi [expr {acos(-1)}]
+    set gain [expr {10.0 ** ($ratio_db / 20.0)}]
+    set lag [expr {$lag_deg * $pi / 180.0}]
+    set source {}; set ip {}; set in {}; set qp {}; set qn {}
+    foreach t $time {
+        lappend source [expr {0.02 * cos(2 * $pi * 10e9 * $t)}]
+        set i [expr {$amplitude * cos(2 * $pi * 100e6 * $t)}]
+        set q [expr {$gain * $amplitude * cos(2 * $pi * 100e6 * $t - $lag)}]
+        lappend ip [expr {1.2 + $i / 2}]
+        lappend in [expr {1.2 - $i / 2}]
+        lappend qp [expr {1.2 + $q / 2}]
+        lappend qn [expr {1.2 - $q / 2}]
+    }
+    return [list $time $ip $in $qp $qn $source]
+}
+
+test conversion-known {a Q path 0.5 dB below I and 89 degrees behind it} -body {
+    # 0.04 V of differential IF into 100 ohm from 20 mV open circuit behind 50 ohm is 9.03 dB
+    lassign [outputs 0.04 -0.5 89.0] time ip in qp qn source
+    set figures [measure::iq_conversion $time $ip $in $qp $qn $source 100e6 10e9 0 20e-9 50 100]
+    list [dict keys $figures] [near [dict get $figures gain_i_db] 9.03 0.02] \
+        [near [dict get $figures gain_db] 8.53 0.02] [dict get $figures sideband] \
+        [near [dict get $figures error_deg] 1.0 0.05] \
+        [near [dict get $figures irr_db] [measure::irr_db -0.5 1.0] 0.05]
+} -result {{gain_i_db gain_q_db gain_db ratio_db error_deg sideband irr_db} 1 1 -1 1 1}
+
+test conversion-lesser-orders {the lesser gain is the Q path's or the I path's, either way} -body {
+    lassign [outputs 0.04 0.5 90.5] time ip in qp qn source
+    set higher [measure::iq_conversion $time $ip $in $qp $qn $source 100e6 10e9 0 20e-9 50 100]
+    set lower [measure::iq_conversion $time $qp $qn $ip $in $source 100e6 10e9 0 20e-9 50 100]
+    list [near [dict get $higher gain_db] 9.03 0.02] [near [dict get $lower gain_db] 9.03 0.02]
+} -result {1 1}
+
 # waveforms as the chain writes them
 test wave-missing-column {a waveform without the Q outputs fails} -body {
     set path [makeFile "time v(ifip) v(ifin)\n0 1.2 1.2\n1e-9 1.2 1.2\n2e-9 1.2 1.2\n" iq_short.txt]

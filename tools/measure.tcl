@@ -227,6 +227,23 @@ proc measure::quadrature_worst {frequency i_re i_im q_re q_im} {
         ratio_db $ratio ratio_hz [lindex $frequency $ratio_index] sideband [lindex $sidebands 0]]
 }
 
+# conversion of both paths
+# Each path's gain, the lesser of the two, and the relation of Q to I with the image
+# rejection it gives, in the order a bench prints them.
+proc measure::iq_conversion {time ifip ifin ifqp ifqn source if_hz rf_hz start stop rsource rload} {
+    set figures [dict create]
+    foreach path {i q} p [list $ifip $ifqp] n [list $ifin $ifqn] {
+        dict set figures gain_${path}_db [gain_db $time $p $n $source $if_hz $rf_hz $start $stop $rsource $rload]
+    }
+    dict set figures gain_db [expr {min([dict get $figures gain_i_db], [dict get $figures gain_q_db])}]
+    set relation [iq_relation $time $ifip $ifin $ifqp $ifqn $if_hz $start $stop]
+    foreach name {ratio_db error_deg sideband} {
+        dict set figures $name [dict get $relation $name]
+    }
+    dict set figures irr_db [irr_db [dict get $relation ratio_db] [dict get $relation error_deg]]
+    return $figures
+}
+
 # image rejection
 # Wanted over image power after an ideal 90 degree combiner of the two IF outputs, from
 # the gain ratio g of Q against I and the phase error e:

@@ -697,16 +697,23 @@ proc records::now {} {
     clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1
 }
 
+# the model's tone testbench compiled with the parameter set of the corner
+proc records::tone_image {corner out} {
+    variable root
+    file mkdir [file join $root $out]
+    set image [file join $out tones.vvp]
+    set compile [list iverilog -g2012 -o $image {*}[model_sources $corner] benches/model/tones.sv]
+    run_command [file join $root $out compile.log] $compile
+    return [list $image $compile]
+}
+
 # input power sweep
 # The model's own tone bench drives the delta port through 50 ohm, and each level's gain
 # is read from the IF tone over the last 20 ns of a 40 ns run, as the conversion bench does.
 proc records::model_p1db {corner levels out table} {
     variable root
-    file mkdir [file join $root $out]
-    set image [file join $out tones.vvp]
-    set compile [list iverilog -g2012 -o $image {*}[model_sources $corner] benches/model/tones.sv]
+    lassign [tone_image $corner $out] image compile
     set date [now]
-    run_command [file join $root $out compile.log] $compile
 
     set rows {}
     set failures {}
@@ -747,11 +754,8 @@ proc records::model_p1db {corner levels out table} {
 # record and over its window, 20 to 60 ns
 proc records::model_two_tone {corner levels out table} {
     variable root
-    file mkdir [file join $root $out]
-    set image [file join $out tones.vvp]
-    set compile [list iverilog -g2012 -o $image {*}[model_sources $corner] benches/model/tones.sv]
+    lassign [tone_image $corner $out] image compile
     set date [now]
-    run_command [file join $root $out compile.log] $compile
 
     set figures {low_in_dbm high_in_dbm low_if_dbm high_if_dbm im3_low_if_dbm im3_high_if_dbm
         iip3_low_dbm iip3_high_dbm iip3_dbm}

@@ -10,17 +10,10 @@ foreach name {ifip ifin ifqp ifqn} {
 }
 
 set source [wave::column $run v(rfsource)]
-foreach path {i q} p [list $ifip $ifqp] n [list $ifin $ifqn] {
-    set gain($path) [measure::gain_db $time $p $n $source $if_hz $rf_hz $start $stop $rsource $rload]
-    measure::report gain_${path}_db $gain($path)
+dict for {name value} [measure::iq_conversion $time $ifip $ifin $ifqp $ifqn $source $if_hz $rf_hz \
+        $start $stop $rsource $rload] {
+    measure::report $name $value
 }
-measure::report gain_db [expr {min($gain(i), $gain(q))}]
-
-set relation [measure::iq_relation $time $ifip $ifin $ifqp $ifqn $if_hz $start $stop]
-measure::report ratio_db [dict get $relation ratio_db]
-measure::report error_deg [dict get $relation error_deg]
-measure::report sideband [dict get $relation sideband]
-measure::report irr_db [measure::irr_db [dict get $relation ratio_db] [dict get $relation error_deg]]
 
 # lowest follower emitter current over the window, above zero while the followers stay in class a
 set lowest {}
