@@ -37,7 +37,7 @@ xlogicq trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 cmpq_clk cmpq vlogic 0 idle_lo
 xdut rf lop lon ifip ifin ifqp ifqn trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5
 + cmpi_clk cmpq_clk cmpi cmpq vdd vlogic 0 bq_iq_downconverter
 
-.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfsource)
+.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfsource) i(vdd)
 .save i(vsenseip) i(vsensein) i(vsenseqp) i(vsenseqn)
 * follower sinks, for the class a margin
 .save @n.xdut.xbufferi.xmp.nsg13_hv_nmos[ids] @n.xdut.xbufferi.xmn.nsg13_hv_nmos[ids]
@@ -47,6 +47,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 40n 0 2p
+* analog supply over the window, the deck's own figure where it runs without its post script
+meas tran supply_a avg i(vdd) from=20n to=40n
+let vdd_supply_ma = -1000 * supply_a
+echo "vdd_supply_ma = $&vdd_supply_ma"
 * emitter current of each follower side: its sink's current and the current it sends into the load
 let follower_ip = @n.xdut.xbufferi.xmp.nsg13_hv_nmos[ids] + i(vsenseip)
 let follower_in = @n.xdut.xbufferi.xmn.nsg13_hv_nmos[ids] + i(vsensein)

@@ -98,7 +98,7 @@ fixed seed.
      - Icarus, ``benches/records/calibration_mc.sv`` with ``rtl/bq_sar.sv``, 1,000 samples, seed 1
      - typical
      - model
-     - 2026-12-23 17:57
+     - 2026-12-23 23:46
      - worst residual offset 2.84 mV
 
 ``make records`` runs the transistor records and ``make model_records`` those on the
@@ -286,7 +286,7 @@ testbench. ``tools/records.tcl`` draws the offsets with Tcl's own generator:
 The trim step is the typical parameter set's 0.973 mV. The residual offset has a mean of
 0.47 mV and a sigma of 0.81 mV, the worst sample leaves 2.84 mV, and no sample exceeds the
 specification's 8 mV. Every sample set ``done`` at the ninth clock edge after release. The
-run took 2.5 minutes.
+run took 4.2 minutes, since the limiter of the refitted model takes real powers at every step.
 
 .. image:: records_offset_histogram.png
 

@@ -1,8 +1,11 @@
 # buckle-quad
 
 buckle-quad is a self-calibrating 8 to 12 GHz Gilbert down-converter IP for the receive
-chain of an IHP SG13G2 radio chip. The RF signal enters the delta port of a
-lumped-distributed phase-inverter rat-race coupler, whose two antiphase outputs drive
+chain of an IHP SG13G2 radio chip. It comes in two variants that share the input network,
+the bias and the calibration scheme.
+
+`bq_downconverter` is the single down-converter. The RF signal enters the delta port of
+a lumped-distributed phase-inverter rat-race coupler, whose two antiphase outputs drive
 the emitters of a common-base npn13G2 pair. An npn13G2 switching quad commutates the
 collector currents into rsil loads, and emitter followers drive a 100 ohm differential
 IF load at 100 MHz. A PTAT bias holds the input match over temperature. After reset a
@@ -16,6 +19,22 @@ by a StrongARM comparator that senses the IF outputs through an RC low-pass.
   50 Ω ─ Σ└──────────┘                       lop, lon ─ Cl ┘       │ trim DAC                 RC
       bq_bias: PTAT core, start-up, hv NMOS mirrors,               │                          ▼
                CB base and LO common-mode replicas     bq_levelshift ×7 ◀─ trim, cmp_clk ◀─ bq_sar ◀─ cmp ◀─ bq_comparator
+```
+
+`bq_iq_downconverter` is the image-rejecting pair for a low-IF receiver, where the image
+lies 200 MHz from the wanted signal and no filter at 10 GHz can remove it. It keeps the
+coupler, the bias, the emitter network and the tail sinks of the single converter, and
+sends the collectors of one CB unit a side to an I quad and of the other to a Q quad.
+A three-stage RC polyphase drives the two quads in quadrature from the LO port, and each
+path has its own loads, DAC, followers at 3.2 mA a side, comparator, level shifters and
+SAR. The chip combines the two IF outputs with a 90 degree combiner.
+
+```
+                                     bq_iq_core                                    bq_iq_buffer
+ rf ─▶ bq_coupler ─ Cc ─▶ emitter nodes ─┬─ CB unit a side ─▶ I quad ─▶ I loads, I DAC ─▶ followers ─▶ ifip, ifin
+                                         └─ CB unit a side ─▶ Q quad ─▶ Q loads, Q DAC ─▶ followers ─▶ ifqp, ifqn
+ lop, lon ─ Cl ─▶ termination ─▶ bq_lo_quadrature (3-stage RC polyphase) ─▶ I and Q quad bases
+        bq_comparator, bq_levelshift ×7 and a bq_sar for each path (rtl/bq_iq_sar.sv), on one clock and one reset
 ```
 
 ## Results
@@ -110,22 +129,43 @@ its operating drive. A code decided on a rising supply or a moving PTAT loop sta
 force until the next reset. The `chain` testbench ramps `vdd` over 1 us and releases
 `rst` exactly at that minimum.
 
+## Ports of bq_iq_downconverter
+
+| port | direction | description |
+|---|---|---|
+| `rf` | in | delta port, 50 ohm, 8 to 12 GHz |
+| `lop`, `lon` | in | LO, AC-coupled, 100 ohm differential on-chip termination, 0 dBm available |
+| `ifip`, `ifin` | out | I path IF, drives 100 ohm differential at 100 MHz |
+| `ifqp`, `ifqn` | out | Q path IF, drives 100 ohm differential at 100 MHz, 90 degrees behind I for RF above the LO |
+| `trimi0` to `trimi5`, `trimq0` to `trimq5` | in | each path's DAC code from its SAR, logic levels; a higher code lowers that path's IF offset by about 1 mV a step |
+| `cmpi_clk`, `cmpq_clk` | in | each path's comparator clock, logic levels, evaluates while high |
+| `cmpi`, `cmpq` | out | each path's comparator decision, logic level, 1 when its positive output is above its negative |
+| `vdd` | supply | analog rail, 2.5 V ±5% |
+| `vlogic` | supply | logic rail, 1.2 V ±5% |
+| `gnd` | supply | common ground |
+
+The SAR pair (`rtl/bq_iq_sar.sv`) takes `clk`, `rst`, `cmpi` and `cmpq` and drives
+`trimi[5:0]`, `trimq[5:0]`, `cmpi_clk`, `cmpq_clk` and `done`, which rises once both
+paths are done. Its reset and its timing are those of `bq_sar`.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the generated files and the SAR's Icarus image, then runs the whole circuit at typical (`signoff sim signoff/buckle_quad.toml chain --corner typical`) and prints its figures |
+| `make` | builds the generated files, the SAR images and the drawn core's GDS, then runs the whole single converter at typical (`signoff sim signoff/buckle_quad.toml chain --corner typical`) and prints its figures |
+| `make iq` | runs the whole IQ pair at typical with its two mismatch samples (`signoff sim signoff/bq_iq.toml iq_chain --corner typical`) and prints its figures |
 | `make layout` | runs `layout/bq_core.tcl` in Magic and writes `build/layout/bq_core.gds` |
-| `make check` | everything CI runs: the tcltest suites, the Icarus compile of the SAR, the layout, `signoff run` on `signoff/bq_core.toml` and on `signoff/buckle_quad.toml`, and a print of `signoff/pending` |
+| `make check` | everything CI runs: the tcltest suites, the Icarus compile of the SAR and of the SAR pair, the layout, `signoff run` on `signoff/bq_core.toml`, `signoff/buckle_quad.toml` and `signoff/bq_iq.toml`, a print of `signoff/pending`, and each bench's core-minutes (`make minutes`) |
 | `make blocks` | the block testbenches at the corners that bind them, outside CI |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, process and passive corners, outside CI (`doc/crossings.rst`) |
 | `make layout_png` | the picture of the drawn core in `doc/`, from its GDS |
 | `make model_corners` | the `model` testbench at each corner, copying the fitted parameter sets into `model/corners/` |
 | `make sar_bench`, `make sar_flow` | the SAR's Icarus testbenches, and the SAR through the stock OpenROAD flow |
-| `make records`, `make model_records` | the long records outside CI, on the transistors and on the model, as tables in `doc/records/` (`doc/records.rst`) |
+| `make records`, `make model_records`, `make iq_records` | the long records outside CI, on the transistors, on the model and on the IQ pair, as tables in `doc/records/` (`doc/records.rst`), all through `tools/records.tcl` |
 | `make plots` | the datasheet's curves in `doc/`, drawn by gnuplot from the record tables |
 
-`.ci/run` installs the system packages it uses and calls `make check`.
+`.ci/run` installs the system packages it uses, runs `make check`, and runs `make` on a
+clone of its own beside it, failing if either fails.
 
 ## Tools
 
@@ -145,11 +185,11 @@ OPEN` means that every open item is listed in `signoff/pending`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the generated coupler model |
 | `layout/` | the Magic script that draws `bq_core` |
-| `rtl/` | the SAR in SystemVerilog |
+| `rtl/` | the SAR and the SAR pair of the IQ variant in SystemVerilog |
 | `model/` | the real-number model of `bq_downconverter`, and `corners/` with its generated parameter set for each corner |
 | `flow/` | the SAR's configuration, constraints and script for the stock OpenROAD flow |
-| `benches/` | ngspice testbenches, the SAR co-simulation fragment, the command testbenches of the core, the model and the SAR, `model/` with the model's block decks, `sar/` with the SAR's Icarus testbenches, `records/` with the Monte Carlo testbench of the model, and `post/` with the Tcl measurement scripts |
-| `tools/` | the coupler generator, the HBT probe generator, the waveform measurement library, the extracted-capacitance reader, the crossing deck writer, the model fit and two-tone scripts, the record and plot scripts and the layout picture script |
+| `benches/` | ngspice testbenches of both variants, the co-simulation fragments of the SAR and the SAR pair, the command testbenches of the core, the model and the SAR, `model/` with the model's block decks, `sar/` with the Icarus testbenches of the SAR and the pair, `records/` with the Monte Carlo testbench of the model, and `post/` with the Tcl measurement scripts |
+| `tools/` | the coupler generator, the HBT probe generator, the waveform measurement library, the extracted-capacitance reader, the crossing deck writer, the model fit and two-tone scripts, the record library and the plot script, the core-minutes reader and the layout picture script |
 | `tests/` | tcltest suites, `cases/` with the inputs they use, `faults/` with the planted faults |
-| `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the copy of the locked limits, and the pending list |
-| `doc/` | the datasheet, the design review table, the design notes, the model, the SAR, the layout, the comparator, the crossing runs and the records with their plots |
+| `signoff/` | the sign-off configurations of the single converter, of the drawn core and of the IQ pair, the copy of the locked limits, and the pending list |
+| `doc/` | the datasheet of both variants, the design review table, the design notes, the model, the SAR, the layout, the comparator, the LO polyphase, the crossing runs and the records with their plots |
