@@ -182,3 +182,16 @@ other, and these crossings put them on one side. The specification's rows that t
 resistance serves stay met there (S11 -13.82 and -10.08 dB, gain 8.58 and 11.24 dB), so
 the case is listed rather than mended. Holding the input resistance at these crossings
 would need a tail whose resistor does not track rsil, which the bias plan does not have.
+
+IQ pair
+-------
+
+The IQ pair's polyphase and its whole conversion were run at the crossings of passives
+against transistors as plain decks through ``tools/crossing.tcl``, as schematic. The
+polyphase (``benches/iq_quadrature.sp``) holds 0.452 degrees of quadrature error at ss
+against bcs and 0.433 degrees at ff against wcs, with the LO return loss at 8.09 and
+10.50 dB (``doc/lo_quadrature.rst``). The conversion (``benches/iq_conversion.sp``,
+``make record_iq_crossing``) reads a lesser gain of 7.44 and 9.69 dB and 48.7 and
+51.4 dB of image rejection there (``doc/records/iq_crossing.txt``). The IQ benches were
+not run at slow_cold on 2.625 V nor at fast_hot on 2.375 V, so those two supply
+crossings of the IQ pair remain open.

@@ -107,9 +107,9 @@ the ninth. The code holds until the next reset. One code step moves ``ifp`` - ``
 Performance
 -----------
 
-Every figure below is from the whole ``.ci/run`` on a clean clone of commit f7f5ed0 on
-2026-12-23, with an empty HOME, which ended ``SIGNOFF PASS`` on both
-``signoff/bq_core.toml`` and ``signoff/buckle_quad.toml``. The worst figure over the
+Every figure below is from the whole ``.ci/run`` on a clean clone of commit 35d48c2 on
+2026-12-24, with an empty HOME, which ended ``SIGNOFF PASS`` on
+``signoff/bq_core.toml``, ``signoff/buckle_quad.toml`` and ``signoff/bq_iq.toml``. The worst figure over the
 corners (and mismatch samples, where the row has them) is given with the corner that
 gave it. In the column "from", "extracted core" means that ``bq_core`` was simulated as
 its extracted layout (capacitance only) and every other block as its schematic, "model"
@@ -151,8 +151,8 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - IF offset after calibration, 6 samples a corner
      - within 8 mV
-     - 2.28 mV (signed -0.86 to 2.28 mV)
-     - typical, sample 2
+     - 2.15 mV (signed -0.76 to 2.15 mV)
+     - fast_hot, sample 2
      - extracted core
    * - cycles from reset release to done, 6 samples a corner
      - at most 10
@@ -161,7 +161,7 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - offset before trim (reported)
      - none
-     - 0.13 to 6.87 mV
+     - 0.06 to 7.09 mV
      - 18 samples, 6 a corner
      - extracted core
    * - whole circuit: supply ramp, reset, calibration, conversion gain
@@ -196,17 +196,17 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - IIP3 at the delta port
      - at least -8 dBm (stretch -4 dBm)
-     - +0.09 dBm
+     - -2.04 dBm
      - slow_cold
      - model
    * - model gain against transistor gain
      - within 0.5 dB
-     - 0.052 dB
+     - 0.047 dB
      - slow_cold
      - model and extracted core
    * - SAR testbench around the model
      - 0 failures
-     - 0 of 300 calibrations
+     - 0 of 300 calibrations of the SAR and 32 of the SAR pair
      - one run
      - logic and model
    * - unknown outputs after reset
@@ -241,7 +241,7 @@ of each emitter node 55.82 to 59.87 ohm (55 to 60), emitter-node capacitance at 
 66.7 fF (at most 80), and wiring mismatch within each matched pair at most 1.06 fF (at
 most 2). All four planted faults were caught: the RF coupling-capacitor slip by s11
 (-1.56 dB), the LO coupling-capacitor slip by model_agreement (8.42 dB at fast_hot), the
-SAR's kept bit on the wrong polarity by the SAR testbench (300 failures), and the
+SAR's kept bit on the wrong polarity by the SAR testbench (364 failures), and the
 degeneration strap by the core's LVS.
 
 Curves
@@ -263,18 +263,19 @@ core, ``make record_s11``). The worst is -12.67 dB at slow_cold and 8.5 GHz.
 
 IF spectrum of the two-tone at 10.00 and 10.05 GHz, -24 dBm each, LO at 9.9 GHz, at
 typical (extracted core, ``make record_two_tone``). The IM3 products at 50 and 200 MHz
-give an IIP3 of -1.05 dBm on the transistors, against +1.35 dBm for the model at the same
-levels (``make record_model_two_tone``), because the model takes its IIP3 from the input
-stage alone.
+give an IIP3 of -1.05 dBm on the transistors, against -0.84 dBm for the model at the same
+levels (``make record_model_two_tone``). At slow_cold the model's intercept at each level
+lies within 0.50 to 0.83 dB of the transistors'.
 
 .. image:: records_two_tone.png
 
-Gain against input power at typical, transistors and model (``make record_compression``,
-``make record_model_p1db``). The transistors compress by 1 dB at -11.63 dBm. The model
-follows them within 0.12 dB up to about -17 dBm, and its own compression above that is
-the end of its fitted input range.
+Gain against input power at typical and slow_cold, transistors and model (``make
+record_compression``, ``make record_model_p1db``). The transistors compress by 1 dB at
+-11.63 and -13.21 dBm, the model at -11.74 and -13.14 dBm.
 
 .. image:: records_compression.png
+
+.. image:: records_compression_slow_cold.png
 
 Gain against LO drive from -6 to +3 dBm at typical (extracted core, ``make
 record_gain_lo``): 9.98 dB at -6 dBm and 10.32 dB at 0 dBm.
@@ -287,3 +288,141 @@ offset before trim and the comparator offset drawn from the spreads of the misma
 sample done at the ninth clock edge.
 
 .. image:: records_offset_histogram.png
+
+IQ down-converter
+-----------------
+
+``bq_iq_downconverter`` is the image-rejecting variant for a low-IF receiver. It keeps
+the coupler, the bias, the emitter network and the tail sinks of ``bq_downconverter``, so
+its input match is that of the signed-off core, and sends the collectors of one CB unit a
+side to the I quad and of the other to the Q quad. Each path carries half the tail
+current into loads of twice the resistance (896 ohm a side), so its conversion gain is
+that of the single converter less the LO drive it loses. A three-stage polyphase of rppd
+resistors and cap_cmim capacitors drives the quads in quadrature from the LO port, with
+both inputs of each stage pair taken from one LO side so that both quads switch at the
+1 GHz calibration LO as well (``doc/lo_quadrature.rst``). Each path has its own 6-bit DAC
+with half the unit current, its own followers at 3.2 mA a side (``bq_iq_buffer``), its
+own comparator and level shifters, and its own SAR. ``rtl/bq_iq_sar.sv`` holds the two
+SARs on one clock and one reset and sets ``done`` when both are done.
+
+The wanted sideband is the upper one (RF above the LO), for which ``ifqp`` - ``ifqn``
+lags ``ifip`` - ``ifin`` by 90 degrees. The chip's combiner shifts one output by 90
+degrees and adds, and the image rejection below is that of an ideal combiner, computed
+from the measured gain ratio g and phase error e of Q against I as
+(1 + 2g cos e + g²) / (1 − 2g cos e + g²).
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``rf``
+     - in
+     - delta port, 50 ohm, 8 to 12 GHz
+   * - ``lop``, ``lon``
+     - in
+     - LO, AC-coupled, 100 ohm differential on-chip termination, 0 dBm available
+   * - ``ifip``, ``ifin``
+     - out
+     - I path IF, drives 100 ohm differential at 100 MHz
+   * - ``ifqp``, ``ifqn``
+     - out
+     - Q path IF, drives 100 ohm differential at 100 MHz
+   * - ``trimi0`` to ``trimi5``, ``trimq0`` to ``trimq5``
+     - in
+     - each path's DAC code, logic levels
+   * - ``cmpi_clk``, ``cmpq_clk``
+     - in
+     - each path's comparator clock, logic levels, evaluates while high
+   * - ``cmpi``, ``cmpq``
+     - out
+     - each path's comparator decision, logic level
+   * - ``vdd``, ``vlogic``, ``gnd``
+     - supply
+     - analog rail, logic rail and common ground, as for ``bq_downconverter``
+
+IQ performance
+~~~~~~~~~~~~~~
+
+Every figure below is from the schematic in the same whole ``.ci/run`` of commit
+35d48c2, ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
+on the ``iq_chain`` rows. ``iq_chain`` ramps ``vdd`` over 1 us, releases ``rst`` 1 us
+later, calibrates both paths with the LO at 1 GHz set to the base drive that 0 dBm gives
+at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a 0 dBm, 9.9 GHz LO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+   * - lesser path conversion gain
+     - at least 6 dB
+     - 7.46 dB
+     - slow_cold, sample 1
+   * - image rejection, ideal combiner, after calibration
+     - at least 30 dB
+     - 34.39 dB (gain ratio -0.33 dB, phase error -0.01 degrees)
+     - slow_cold, sample 1
+   * - larger path offset after ``done``, LO at 1 GHz
+     - at most 8 mV
+     - 1.66 mV
+     - typical, sample 1
+   * - larger path offset in operation, 9.9 GHz LO and RF applied
+     - at most 8 mV
+     - 1.78 mV
+     - typical, sample 1
+   * - cycles from reset release until both paths are done
+     - at most 10
+     - 9
+     - fast_hot, sample 1
+   * - supply current, both rails, in operation
+     - at most 16 mA
+     - 15.20 mA
+     - typical, sample 2
+   * - highest npn13G2 Vce in operation
+     - at most 1.5 V
+     - 1.082 V
+     - typical, sample 1
+   * - LO quadrature error at the quad bases, 8 to 12 GHz, .ac
+     - at most 1 degree
+     - 0.452 degrees
+     - typical
+   * - delta-port S11, 8 to 12 GHz, both quads held
+     - at most -9 dB
+     - -12.88 dB
+     - slow_cold
+
+The polyphase slip (``tests/faults/polyphase_wrong_phase.patch``, a second-stage
+capacitor on the 0 degree node in place of the 180 degree node) was caught by the
+quadrature row at 4.18 degrees. At both passive crossings the polyphase holds 0.43 to
+0.45 degrees (``doc/lo_quadrature.rst``) and the conversion reads 48.7 and 51.4 dB of
+image rejection (``doc/records/iq_crossing.txt``). The followers run at 3.13 mA a side at
+typical, and the pair's supply leaves 0.8 mA of the specification's 16 mA at nominal.
+
+IQ curves
+~~~~~~~~~
+
+The curves come from the IQ records of ``doc/records.rst`` (schematic, ``make
+iq_records``, 2026-12-23).
+
+Image rejection and each path's gain against RF from 8 to 12 GHz at the three corners,
+without mismatch. The least image rejection is 48.4 dB and the least gain 7.35 dB, both at
+slow_cold and 12 GHz.
+
+.. image:: records_iq_irr_rf.png
+
+.. image:: records_iq_gain_rf.png
+
+Image rejection against LO drive at typical: 55.9 to 57.1 dB from -6 to +3 dBm, while the
+gain falls to 6.04 dB at -6 dBm.
+
+.. image:: records_iq_irr_lo.png
+
+Image rejection over 20 mismatch samples at typical, each calibrated by both SARs and then
+converting at 9.9 GHz. Four samples fall below 30 dB, worst 27.43 dB, and five exceed
+16 mA of supply current. Both are open findings (design review R31 and R32).
+
+.. image:: records_iq_irr_histogram.png

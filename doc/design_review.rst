@@ -9,7 +9,7 @@ which gave R14 to R18, and a reading of the plan revised for them gave R19 to R2
 crossing run gave R23. The signed-off converter was then read again, its whole CI was
 run on a clean clone, and its README was followed on a clean clone, which gave R24 to
 R26, and the plan of the IQ pair was read by a reviewer who had no part in it, which
-gave R27 to R30. The last column names the test or run that covers the finding now.
+gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and R32. The last column names the test or run that covers the finding now.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +248,22 @@ gave R27 to R30. The last column names the test or run that covers the finding n
      - ``bq_iq_core`` keeps the signed-off emitter network of four units and sends the
        collectors of one unit a side to each quad.
      - The row iq_s11.
+   * - R31
+     - In 20 mismatch samples at typical the IQ pair's image rejection falls below 30 dB in
+       4, worst 27.43 dB with a gain ratio of 0.74 dB between the paths, while the two
+       samples of the iq_irr row read 34.4 dB and more. With both quads held, an .ac
+       reads the RF current's split between the I and Q loads at -0.39 to +0.73 dB over
+       6 samples, so the mismatch lies in the CB units and loads, ahead of the switching.
+     - serious
+     - None yet. The split follows each CB unit's Vbe against only 37 ohm of
+       degeneration, which the signed-off emitter network fixes (R30). Open in
+       ``signoff/pending``.
+     - ``make record_iq_mismatch`` (``doc/records/iq_mismatch.txt``).
+   * - R32
+     - In the same 20 samples the IQ pair's supply current spreads from 13.38 to
+       17.42 mA at typical, above the specification's 16 mA in 5, while the two samples
+       of the iq_supply row read at most 15.20 mA.
+     - serious
+     - None yet. The followers' sinks, about 12.8 mA of the total, copy the one PTAT
+       reference, whose mismatch is the likely cause. Open in ``signoff/pending``.
+     - ``make record_iq_mismatch`` (``doc/records/iq_mismatch.txt``).

@@ -5,7 +5,9 @@ The down-converter holds its conversion gain within 0.5 dB from 8 to 12 GHz at e
 corner, loses less than 0.4 dB when the LO drive falls from 0 to -6 dBm, and keeps the
 delta-port S11 at -12.7 dB or better across the band. Its IIP3 on the transistors is
 -1.05 dBm at typical, 0.21 dB below the model's, and the model's calibration leaves at
-most 2.84 mV of IF offset in 1,000 samples. These sweeps are too long for CI. Each is a make
+most 2.84 mV of IF offset in 1,000 samples. The IQ pair keeps its image rejection at
+48.4 dB or more from 8 to 12 GHz at every corner without mismatch, but falls below 30 dB
+in 4 of 20 mismatch samples at typical. These sweeps are too long for CI. Each is a make
 target of ``mk/records.mk`` that writes a table under ``doc/records/``, whose head gives
 the command, corner, date and source of its runs, and a failed run stays in the table
 as failed and makes the target exit non-zero. Every record below completed without a
@@ -100,9 +102,38 @@ fixed seed.
      - model
      - 2026-12-23 23:46
      - worst residual offset 2.84 mV
+   * - ``iq_gain_rf.txt``
+     - ``record_iq_gain_rf``
+     - ``signoff sim signoff/bq_iq.toml iq_conversion --at rf_ghz=8,9,10,11,12 -j 2``
+     - typical, slow_cold, fast_hot
+     - schematic
+     - 2026-12-23 23:41
+     - least IRR 48.4 dB (slow_cold, 11 and 12 GHz), least gain 7.35 dB
+   * - ``iq_lo.txt``
+     - ``record_iq_lo``
+     - ``signoff sim signoff/bq_iq.toml iq_conversion --at lo_dbm=-6,-4.5,-3,-1.5,0,1.5,3 -j 2``
+     - typical
+     - schematic
+     - 2026-12-23 23:41
+     - IRR 55.9 to 57.1 dB, gain 6.04 dB at -6 dBm
+   * - ``iq_mismatch.txt``
+     - ``record_iq_mismatch``
+     - ``signoff sim signoff/bq_iq.toml iq_chain --samples 20 -j 5``
+     - typical
+     - schematic
+     - 2026-12-23 23:41
+     - IRR 27.43 to 59.60 dB, 4 of 20 samples below 30 dB
+   * - ``iq_crossing.txt``
+     - ``record_iq_crossing``
+     - ``tools/crossing.tcl`` with ``benches/iq_conversion.sp``, ss against bcs and ff against wcs
+     - ss_bcs, ff_wcs
+     - schematic
+     - 2026-12-23 23:53
+     - IRR 48.7 and 51.4 dB
 
-``make records`` runs the transistor records and ``make model_records`` those on the
-model, all through ``tools/records.tcl``. ``make plots`` draws the pictures below from the tables alone with
+``make records`` runs the transistor records of the single converter, ``make
+model_records`` those on the model and ``make iq_records`` those of the IQ pair, all
+through ``tools/records.tcl``. ``make plots`` draws the pictures below from the tables alone with
 ``tools/plot_records.tcl``, which needs gnuplot (Debian package gnuplot-nox, pngcairo
 terminal). Each picture names its generator, its record and its source at its foot.
 
@@ -289,6 +320,46 @@ specification's 8 mV. Every sample set ``done`` at the ninth clock edge after re
 run took 4.2 minutes, since the limiter of the refitted model takes real powers at every step.
 
 .. image:: records_offset_histogram.png
+
+IQ pair
+-------
+
+The IQ records run ``bq_iq_downconverter`` as its schematic. ``benches/iq_conversion.sp``
+holds both paths' trim at mid-scale, drives the LO at ``lo_dbm`` (default 0) 100 MHz below
+the RF at ``rf_ghz`` (default 10), and reads each path's gain, the ratio and phase error of
+Q against I, and the image rejection of an ideal 90 degree combiner, as ``iq_chain``
+does. It has no mismatch, so its image rejection is that of the polyphase and the two
+paths' nominal balance.
+
+Over 8 to 12 GHz the image rejection stays at 48.4 dB or more at every corner, with the
+two paths' gains within 0.002 dB of each other and the phase error within 0.44 degrees.
+The gain falls from 9.73 dB (fast_hot, 8 GHz) to 7.35 dB (slow_cold, 12 GHz).
+
+.. image:: records_iq_irr_rf.png
+
+.. image:: records_iq_gain_rf.png
+
+Against LO drive at typical the image rejection moves only from 55.9 to 57.1 dB between
+-6 and +3 dBm, but the gain falls from 9.46 dB at +3 dBm to 9.00 dB at 0 dBm and 6.04 dB
+at -6 dBm, because the polyphase leaves the quads about 170 mV of differential drive at
+0 dBm. The single converter loses only 0.34 dB over the same fall.
+
+.. image:: records_iq_irr_lo.png
+
+At the crossings of passives against transistors the image rejection is 48.7 dB (ss
+against bcs at -40 C and 2.375 V) and 51.4 dB (ff against wcs at 85 C and 2.625 V), and
+the lesser gain 7.44 and 9.69 dB.
+
+``record_iq_mismatch`` runs ``iq_chain`` at typical with 20 mismatch samples, each with
+its own calibration by both SARs at 1 GHz and its conversion at 9.9 GHz. The offset in
+operation stays at 2.05 mV or less and every sample's lesser gain at 8.44 dB or more, but
+the image rejection falls below the project's 30 dB in 4 samples, worst 27.43 dB, and the
+supply current exceeds the specification's 16 mA in 5, up to 17.42 mA (the record lists
+both as missed rows). Both findings are open (design review R31 and R32). The gain ratio
+of those samples, 0.49 to 0.74 dB, comes from the split of the RF current between the CB
+units of a side, since the split reads -0.39 to +0.73 dB with both quads held.
+
+.. image:: records_iq_irr_histogram.png
 
 Run times
 ---------

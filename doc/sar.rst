@@ -326,3 +326,52 @@ Planted fault
 ``tests/faults/sar_keep_polarity.patch`` keeps a trial bit when ``cmp`` is 0 instead of
 1. On a copy of the project ``sar_bench`` then printed 300 failures, with every case
 ending at 0 or 63.
+
+In the whole run of commit 35d48c2 the same patch gave 364 failures, 300 of the single
+SAR and 64 of the SAR pair below.
+
+SAR pair of the IQ down-converter
+---------------------------------
+
+``rtl/bq_iq_sar.sv`` holds two ``bq_sar`` instances on one ``clk`` and one ``rst``, one
+for each path, and sets ``done`` when both are done. Each keeps its own synchronizer, so
+both start at the third rising edge after release and finish at the ninth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``clk``, ``rst``
+     - in
+     - as for ``bq_sar``
+   * - ``cmpi``, ``cmpq``
+     - in
+     - each path's comparator decision
+   * - ``trimi[5:0]``, ``trimq[5:0]``
+     - out
+     - each path's DAC code
+   * - ``cmpi_clk``, ``cmpq_clk``
+     - out
+     - each path's comparator clock
+   * - ``done``
+     - out
+     - both paths done
+
+The transistor testbenches run the pair through d_cosim under Icarus from
+``build/sar/bq_iq_sar.vvp``, which ``make sar`` compiles with
+``benches/sar/bq_iq_sar_vectors.sv`` as its top, so the bridge sees one input vector
+(``clk``, ``rst``, ``cmpi``, ``cmpq``) and one output vector (``trimi``, ``trimq``,
+``cmpi_clk``, ``cmpq_clk``, ``done``), each most significant first. Every bridge input
+is driven by a standard-cell buffer and every output drives one
+(``benches/bq_iq_sar_cosim.inc``).
+
+``sar_bench`` also runs ``benches/sar/iq_sar_bench.sv``: 16 pairs of model paths whose
+offsets have opposite signs across the trim range, with and without comparator offsets
+of either sign on the two paths, each checked for both codes, nine cycles, six comparator
+clocks a path and ``done`` rising only with both paths done, through a calibration, a
+reset after ``done``, a reset while both paths run and a new calibration. The reset test
+``benches/sar/iq_reset_test.sv`` holds the pair's inputs unknown or random under reset and
+counts its outputs that are ever unknown. Both add to the ``sar_bench`` figures, which
+read 0 failures and 0 unknown outputs in the whole run.

@@ -205,7 +205,10 @@ proc plot::iq_mismatch {table width} {
     }
     set text [preamble $table "IQ image rejection after calibration, [llength $values] mismatch samples, typical" \
         "image rejection at 10 GHz, dB" "samples"]
-    append text \n "set key top left" \n "set boxwidth [expr {0.9 * $width}]" \n "set style fill solid 0.6" \n \
+    append text \n "set key top right" \n "set boxwidth [expr {0.9 * $width}]" \n "set style fill solid 0.6" \n \
+        "set yrange \[0:*\]" \n \
+        "set arrow 1 from 30, graph 0 to 30, graph 1 nohead dt 2 lw 1.5 lc rgb '#555555'" \n \
+        "set label 1 'at least 30 dB' at 30.5, graph 0.92 font 'sans,8'" \n \
         [block bins $bins] \n \
         "plot \$bins using 1:2 with boxes lc rgb '#1f5fa8' title 'samples a [format %g $width] dB bin'"
 }

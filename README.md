@@ -39,18 +39,19 @@ SAR. The chip combines the two IF outputs with a 90 degree combiner.
 
 ## Results
 
-Figures are from the whole `.ci/run` on a clean clone of commit f7f5ed0 on 2026-12-23,
-with an empty HOME, which ran `signoff run` on `signoff/bq_core.toml` and on
-`signoff/buckle_quad.toml`, and both ended `SIGNOFF PASS`. It took 24 min 23 s of wall
-time on 8 cores, against a target of 30 minutes; two record simulations outside CI
-shared the machine during its first 8 minutes. Its longest runs were 4.5 minutes for
-calibration (slow_cold), over the 4-minute budget of a calibration run since the reset
-synchronizer added two clock cycles, 6.0 for the chain (slow_cold) and 3.2 for the model
-testbench. In the column "from", "extracted core" means that `bq_core` was simulated as
-its extracted layout (capacitance only) and every other block as its schematic, which
-`signoff` reports as "met on the schematic". "Model" means the real-number model fitted
-at the same corner in the same run. Mismatch rows use fixed seeds. `doc/datasheet.rst`
-gives the same table with the curves.
+Figures are from the whole `.ci/run` on a clean clone of commit 35d48c2 on 2026-12-24,
+with an empty HOME, which ran `signoff run` on `signoff/bq_core.toml`,
+`signoff/buckle_quad.toml` and `signoff/bq_iq.toml`, and all three ended `SIGNOFF PASS`.
+`make`, the README's first command, passed on a clone of its own beside it (the chain at
+typical: 10.34 dB, 0.52 mV, 9 cycles). In the column "from", "extracted core" means that
+`bq_core` was simulated as its extracted layout (capacitance only) and every other block
+as its schematic, which `signoff` reports as "met on the schematic". "Schematic" means
+that every block was simulated as its schematic, as for the whole IQ pair, whose core is
+not drawn. "Model" means the real-number model fitted at the same corner in the same
+run. Mismatch rows use fixed seeds. `doc/datasheet.rst` gives the same tables with the
+curves.
+
+### bq_downconverter
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
@@ -59,35 +60,37 @@ gives the same table with the curves.
 | lo_isolation | at least 30 dB | 89.7 dB | typical, LO at 12 GHz, sample 1 | extracted core | met |
 | supply_current | at most 16 mA | 10.25 mA | typical | extracted core | met |
 | vce_max | at most 1.5 V | 1.082 V | slow_cold | extracted core | met |
-| offset | at most 8 mV | 2.28 mV | typical, sample 2 | extracted core | met |
+| offset | at most 8 mV | 2.15 mV | fast_hot, sample 2 | extracted core | met |
 | calibration_cycles | at most 10 | 9 | every corner and sample | extracted core | met |
-| offset_before_trim | reported | 0.13 to 6.87 mV | 18 samples | extracted core | reported |
+| offset_before_trim | reported | 0.06 to 7.09 mV | 18 samples | extracted core | reported |
 | function_typical | at least 6 dB | 10.34 dB | typical | extracted core | met |
 | function | at least 6 dB | 8.93 dB | slow_cold | extracted core | met |
 | startup | at least 0.5 mA | 0.826 mA | slow_cold, 1 us ramp | extracted core | met |
 | bias_stability | at most 1000 ns | 128 ns | slow_cold | extracted core | met |
-| iip3 | at least -8 dBm | +0.09 dBm | slow_cold | model | met |
-| model_agreement | at most 0.5 dB | 0.052 dB | slow_cold | model and extracted core | met |
-| sar_bench | 0 failures | 0 of 300 calibrations | one run | logic and model | met |
-| sar_reset | 0 unknown outputs | 0 | one run | logic and model | met |
+| iip3 | at least -8 dBm | -2.04 dBm | slow_cold | model | met |
+| model_agreement | at most 0.5 dB | 0.047 dB | slow_cold | model and extracted core | met |
+| sar_bench | 0 failures | 0 of 300 calibrations and 32 of the pair | one run | logic and model | met |
+| sar_reset | 0 unknown outputs | 0, the SAR and the pair | one run | logic and model | met |
 | sar_setup_slack | at least 0 ns | 3.49 ns | slow Liberty corner, 5% derate | routed SAR | met |
 | sar_hold_slack | at least 0 ns | 0.139 ns | fast Liberty corner, 5% derate | routed SAR | met |
 | sar_violations | 0 | 0 | one run | routed SAR | met |
 | nf_dsb (stretch) | at most 14 dB | 6.51 dB, an estimate from .noise with the LO frozen | fast_hot | extracted core | met |
-| iip3_stretch (stretch) | at least -4 dBm | +0.09 dBm | slow_cold | model | met |
+| iip3_stretch (stretch) | at least -4 dBm | -2.04 dBm | slow_cold | model | met |
 
 `signoff/buckle_quad.toml` adds four rows of its own for cases found in review.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| offset_signed | -8 to 8 mV | -0.86 to 2.28 mV | typical | extracted core | met |
+| offset_signed | -8 to 8 mV | -0.76 to 2.15 mV | fast_hot | extracted core | met |
 | chain_offset | at most 8 mV | 0.66 mV | fast_hot | extracted core | met |
 | chain_cycles | at most 10 | 9, and 8 at fast_hot | every corner | extracted core | met |
 | sink_margin | at least 0.1 V | 0.180 V | slow_cold | extracted core | met |
 
 The chain releases `rst` on a rising clock edge, and the reset synchronizer takes that
-edge at fast_hot, so the count there is one lower. Each corner's chain run ends at code
-31, as calibration does at typical without mismatch (`doc/sar.rst`).
+edge at fast_hot, so the count there is one lower (`doc/sar.rst`). The model's iip3 fell
+from +0.09 to -2.04 dBm at slow_cold when its input stage was fitted over the whole
+drive, and now lies within 1 dB of the transistor two-tone at every level
+(`doc/records.rst`).
 
 `signoff/bq_core.toml` signs off the drawn core alone: DRC and LVS passed, and its rows
 were met at every corner on the extracted layout.
@@ -96,13 +99,73 @@ were met at every corner on the extracted layout.
 |---|---|---|---|---|
 | core_rin | 55 to 60 ohm | 55.8 to 59.9 ohm | fast_hot, slow_cold | met |
 | core_node | at most 80 fF | 66.7 fF | fast_hot | met |
-| core_pairs | at most 2 fF | 1.06 fF (loadp, loadn) | every corner | met |
+| core_pairs | at most 2 fF | 1.06 fF (loadp, loadn) | typical | met |
 
-All four planted faults were caught: `tests/faults/coupling_cap_digit.patch` by the s11
-row, `tests/faults/lo_coupling_cap_digit.patch` by model_agreement,
-`tests/faults/sar_keep_polarity.patch` by sar_bench, and
-`tests/faults/degeneration_strap.patch` by the core's LVS. The records too long for CI
-are in `doc/records.rst`.
+### bq_iq_downconverter
+
+`signoff/bq_iq.toml` repeats the corners of the locked limits and keeps the
+specification's limit on every row that has a counterpart there. Image rejection and
+quadrature error have limits of the project's own. Every figure is from the schematic.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| iq_gain | at least 6 dB, lesser path | 7.46 dB | slow_cold, sample 1 | met |
+| iq_irr | at least 30 dB | 34.39 dB | slow_cold, sample 1 | met |
+| iq_offset | at most 8 mV, after done at 1 GHz | 1.66 mV | typical, sample 1 | met |
+| iq_operating_offset | at most 8 mV, at 9.9 GHz | 1.78 mV | typical, sample 1 | met |
+| iq_cycles | at most 10 | 9 | fast_hot, sample 1 | met |
+| iq_supply | at most 16 mA | 15.20 mA | typical, sample 2 | met |
+| iq_vce_max | at most 1.5 V | 1.082 V | typical, sample 1 | met |
+| iq_quadrature | at most 1 degree, 8 to 12 GHz | 0.452 degrees | typical | met |
+| iq_s11 | at most -9 dB, 8 to 12 GHz | -12.88 dB | slow_cold | met |
+
+Q lags I by 90 degrees for the wanted upper sideband. The 20-sample mismatch record at
+typical, outside CI, finds two cases that the rows' two samples do not: the image
+rejection falls below 30 dB in 4 of 20 samples (worst 27.43 dB) and the supply current
+exceeds 16 mA in 5 (up to 17.42 mA). Both are open in `signoff/pending` and in the
+design review (R31, R32).
+
+All five planted faults were caught: `tests/faults/coupling_cap_digit.patch` by s11
+(-1.56 dB), `tests/faults/lo_coupling_cap_digit.patch` by model_agreement (8.42 dB at
+fast_hot), `tests/faults/sar_keep_polarity.patch` by sar_bench (364 failures),
+`tests/faults/degeneration_strap.patch` by the core's LVS, and
+`tests/faults/polyphase_wrong_phase.patch` by iq_quadrature (4.18 degrees at typical).
+The records too long for CI are in `doc/records.rst`.
+
+### Run time
+
+The whole `.ci/run` took 24 min 2 s of wall time on 8 cores, against an aim of 30
+minutes, and about 150 core-minutes, against a budget of 180 with the IQ configuration
+at 50. `make check` ran the three configurations one after the other while `make` ran
+beside them. The core-minutes below are printed by `make check` (`make minutes`) from
+each run folder's first and last file.
+
+| configuration or command | wall time | bench | runs | core-minutes | longest run, minutes |
+|---|---|---|---|---|---|
+| `signoff/bq_core.toml` | under 1 min | DRC, LVS, extraction, core, layout fault | 7 | 0.3 | 0.1 |
+| `signoff/buckle_quad.toml` | about 18 min | calibration | 18 | 41.6 | 2.9 |
+| | | lo_leakage | 27 | 16.2 | 0.8 |
+| | | model, with the model fault's reruns | 6 | 15.3 | 2.9 |
+| | | chain | 3 | 12.6 | 4.7 |
+| | | conversion | 3 | 9.2 | 3.2 |
+| | | faults (s11, sar_bench) | 3 | 6.0 | 4.9 |
+| | | noise | 3 | 5.0 | 1.8 |
+| | | sar_bench, sar_flow | 3 | 2.9 | 1.1 |
+| | | startup, bias_loop, sink_margin, input_match | 18 | 2.4 | 0.3 |
+| `signoff/bq_iq.toml` | about 6 min | iq_chain | 6 | 30.9 | 5.7 |
+| | | iq_quadrature, iq_match, polyphase fault | 10 | 0.8 | 0.1 |
+| `make` on its own clone | beside `make check` | chain at typical | 1 | 5.8 | 5.8 |
+| total | 24 min 2 s | | | 149.6 | |
+
+Calibration took 41.6 core-minutes over its 18 runs, 2.3 minutes a run on average and
+2.9 at most, where the whole run of commit f7f5ed0 on this machine had runs of up to 4.5
+minutes. Each run now holds ngspice's trtol at 2 under the SAR's bridges instead of the 1
+that XSPICE forces, starts at a 100 ps step and releases `rst` 4 ns ahead of a clock
+edge, which took 27% off the Newton iterations of two fast_hot samples
+(`doc/design_notes.rst`). The whole run was not
+made on a 2-core machine. At about 150 core-minutes it would take about 75 minutes there
+plus the serial parts, inside CI's 120 minutes, and its longest run (5.8 minutes) does
+not bind.
 
 ## Ports of bq_downconverter
 
