@@ -192,6 +192,44 @@ polyphase (``benches/iq_quadrature.sp``) holds 0.452 degrees of quadrature error
 against bcs and 0.433 degrees at ff against wcs, with the LO return loss at 8.09 and
 10.50 dB (``doc/lo_quadrature.rst``). The conversion (``benches/iq_conversion.sp``,
 ``make record_iq_crossing``) reads a lesser gain of 7.44 and 9.69 dB and 48.7 and
-51.4 dB of image rejection there (``doc/records/iq_crossing.txt``). The IQ benches were
-not run at slow_cold on 2.625 V nor at fast_hot on 2.375 V, so those two supply
-crossings of the IQ pair remain open.
+51.4 dB of image rejection there (``doc/records/iq_crossing.txt``).
+
+At the supply crossings the three IQ benches ran without mismatch through ``signoff sim
+signoff/bq_iq.toml BENCH --samples 0`` with ``--corner slow_cold --at vdd=2.625`` and
+``--corner fast_hot --at vdd=2.375 --at vlogic=1.14`` (schematic, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold, 2.625 V
+     - fast_hot, 2.375 V
+   * - lesser path gain, dB
+     - 7.66
+     - 9.42
+   * - image rejection, dB
+     - 56.3
+     - 48.1
+   * - larger path offset after ``done`` and in operation, mV
+     - 0.31 and 0.34
+     - 0.59 and 0.61
+   * - cycles
+     - 8
+     - 8
+   * - supply current, mA
+     - 12.60
+     - 17.81
+   * - highest Vce, V
+     - 1.178
+     - 1.066
+   * - quadrature error, degrees
+     - 0.439
+     - 0.451
+   * - S11, dB
+     - -12.87
+     - -16.14
+
+Every row of the IQ configuration is met at both, except the supply current, whose
+limit the specification states at typical alone, and which reads 17.81 mA at fast_hot as
+it does at the corner itself (18.1 to 18.3 mA). The highest Vce, 1.178 V at slow_cold on
+2.625 V, stays below the 1.35 V that the headroom plan allows for DC.
