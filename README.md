@@ -162,10 +162,15 @@ Calibration took 41.6 core-minutes over its 18 runs, 2.3 minutes a run on averag
 minutes. Each run now holds ngspice's trtol at 2 under the SAR's bridges instead of the 1
 that XSPICE forces, starts at a 100 ps step and releases `rst` 4 ns ahead of a clock
 edge, which took 27% off the Newton iterations of two fast_hot samples
-(`doc/design_notes.rst`). The whole run was not
-made on a 2-core machine. At about 150 core-minutes it would take about 75 minutes there
-plus the serial parts, inside CI's 120 minutes, and its longest run (5.8 minutes) does
-not bind.
+(`doc/design_notes.rst`). A second whole `.ci/run`
+on a clean clone of commit 8db1c98, which differs from 35d48c2 in documents, the plot
+script and the line of `.ci/run` that prints the chain's rows, also ended `SIGNOFF PASS`
+on all three configurations, in 26 min 30 s with 156.0 core-minutes in the three
+configurations (39.2 in the IQ configuration, iq_chain's longest run 7.1 minutes) and
+5.8 in the chain of `make`. The whole run was not
+made on a 2-core machine. At 150 to 162 core-minutes it would take about 75 to 81 minutes
+there plus the serial parts, inside CI's 120 minutes, and its longest runs (under
+8 minutes) do not bind.
 
 ## Ports of bq_downconverter
 
