@@ -53,6 +53,6 @@ echo "quad_off_vbe_q_v = $&quad_off_vbe_q_v"
 echo "quad_ratio_i = $&quad_ratio_i"
 echo "quad_ratio_q = $&quad_ratio_q"
 ac lin 41 8e9 12e9
-wrdata iq_match.txt v(rf)
+wrdata match.txt v(rf)
 .endc
 .end
