@@ -197,12 +197,18 @@ proc plot::iq_irr_lo {table} {
         [corner_lines $table lo_dbm irr_db 30 "at least 30 dB"]
 }
 
-proc plot::iq_mismatch {table width} {
-    set values [lsearch -all -inline -not -exact [records::column $table irr_db allow] -]
+# a column's values from the runs that gave one, and their bins at the bins' middles
+proc plot::bins {table column width} {
+    set values [lsearch -all -inline -not -exact [records::column $table $column allow] -]
     set bins {}
     foreach {low count} [records::histogram $values $width] {
         lappend bins [list [expr {$low + 0.5 * $width}] $count]
     }
+    return [list $values $bins]
+}
+
+proc plot::iq_mismatch {table width} {
+    lassign [bins $table irr_db $width] values bins
     set text [preamble $table "IQ image rejection after calibration, [llength $values] mismatch samples, typical" \
         "image rejection at 10 GHz, dB" "samples"]
     append text \n "set key top right" \n "set boxwidth [expr {0.9 * $width}]" \n "set style fill solid 0.6" \n \
@@ -214,11 +220,7 @@ proc plot::iq_mismatch {table width} {
 }
 
 proc plot::histogram {table width} {
-    set values [lsearch -all -inline -not -exact [records::column $table residual_mv allow] -]
-    set bins {}
-    foreach {low count} [records::histogram $values $width] {
-        lappend bins [list [expr {$low + 0.5 * $width}] $count]
-    }
+    lassign [bins $table residual_mv $width] values bins
     set text [preamble $table "Residual IF offset after calibration, [llength $values] samples" \
         "ifp - ifn after done, mV" "samples"]
     append text \n "set key top right" \n "set boxwidth [expr {0.9 * $width}]" \n "set style fill solid 0.6" \n \
