@@ -54,5 +54,29 @@ echo "quad_ratio_i = $&quad_ratio_i"
 echo "quad_ratio_q = $&quad_ratio_q"
 ac lin 41 8e9 12e9
 wrdata match.txt v(rf)
+
+* emitter network at 10 GHz
+* each unit's current is read across the 55 mohm series resistor inside its coupling
+* capacitor. The input resistance of a side is the real part of the impedance from the
+* coupler's output into both of its units, and each unit node's capacitance is the
+* imaginary part of its admittance into the core.
+ac lin 3 9.9e9 10.1e9
+let unit_p1 = (v(xdut.p2) - v(xdut.xccp1.1)) / 0.055
+let unit_p2 = (v(xdut.p2) - v(xdut.xccp2.1)) / 0.055
+let unit_n1 = (v(xdut.p4) - v(xdut.xccn1.1)) / 0.055
+let unit_n2 = (v(xdut.p4) - v(xdut.xccn2.1)) / 0.055
+let omega = 2 * pi * frequency[1]
+let rin_p_ohm = real(v(xdut.p2)[1] / (unit_p1[1] + unit_p2[1]))
+let rin_n_ohm = real(v(xdut.p4)[1] / (unit_n1[1] + unit_n2[1]))
+let node_p1_ff = 1e15 * imag(unit_p1[1] / v(xdut.inp1)[1]) / omega
+let node_p2_ff = 1e15 * imag(unit_p2[1] / v(xdut.inp2)[1]) / omega
+let node_n1_ff = 1e15 * imag(unit_n1[1] / v(xdut.inn1)[1]) / omega
+let node_n2_ff = 1e15 * imag(unit_n2[1] / v(xdut.inn2)[1]) / omega
+echo "rin_p_ohm = $&rin_p_ohm"
+echo "rin_n_ohm = $&rin_n_ohm"
+echo "node_p1_ff = $&node_p1_ff"
+echo "node_p2_ff = $&node_p2_ff"
+echo "node_n1_ff = $&node_n1_ff"
+echo "node_n2_ff = $&node_n2_ff"
 .endc
 .end

@@ -1,22 +1,26 @@
-.subckt bq_iq_core inp inn cbb loip loin loqp loqn loadip loadin loadqp loadqn nbias
+.subckt bq_iq_core inp1 inp2 inn1 inn2 cbb loip loin loqp loqn loadip loadin loadqp loadqn nbias
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimib0 trimib1 trimib2 trimib3 trimib4 trimib5
 + trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimqb0 trimqb1 trimqb2 trimqb3 trimqb4 trimqb5 vdd gnd
 
 * common-base input pair
-* unit 1 of each side feeds the i quad and unit 2 the q quad, diagonal in the 2 x 2
+* unit 1 of each side feeds the i quad and unit 2 the q quad, diagonal in the 2 x 2.
+* every unit has its own input port, coupling capacitor and sink, so no dc path joins
+* two units and each unit's current is set by its own sink, not by its vbe.
 xqinp1 quadip cbb emitp1 gnd npn13G2 Nx=1 ; 0.5 mA, i path
 xqinp2 quadqp cbb emitp2 gnd npn13G2 Nx=1 ; 0.5 mA, q path
 xqinn1 quadin cbb emitn1 gnd npn13G2 Nx=1
 xqinn2 quadqn cbb emitn2 gnd npn13G2 Nx=1
-xrep1 emitp1 inp gnd rsil w=2u l=9.4u ; 37 ohm a unit, the single core's network
-xrep2 emitp2 inp gnd rsil w=2u l=9.4u
-xren1 emitn1 inn gnd rsil w=2u l=9.4u
-xren2 emitn2 inn gnd rsil w=2u l=9.4u
+xrep1 emitp1 inp1 gnd rsil w=2u l=9.4u ; 37 ohm a unit, the single core's network
+xrep2 emitp2 inp2 gnd rsil w=2u l=9.4u
+xren1 emitn1 inn1 gnd rsil w=2u l=9.4u
+xren2 emitn2 inn2 gnd rsil w=2u l=9.4u
 xccbb cbb gnd cap_cmim w=26u l=26u ; 1 pF, rf ground at the bases
 
-* tail sinks
-xmsinkp inp nbias gnd gnd sg13_hv_nmos w=86u l=1u ng=8 ; as in the single core
-xmsinkn inn nbias gnd gnd sg13_hv_nmos w=86u l=1u ng=8
+* tail sinks, one a unit at its emitter
+xmsinkp1 emitp1 nbias gnd gnd sg13_hv_nmos w=43u l=1u ng=4 ; half the single core's sink a side
+xmsinkp2 emitp2 nbias gnd gnd sg13_hv_nmos w=43u l=1u ng=4
+xmsinkn1 emitn1 nbias gnd gnd sg13_hv_nmos w=43u l=1u ng=4
+xmsinkn2 emitn2 nbias gnd gnd sg13_hv_nmos w=43u l=1u ng=4
 
 * i quad
 xquadipp loadip loip quadip gnd npn13G2 Nx=1 ; one unit a device

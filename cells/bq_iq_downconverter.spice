@@ -4,9 +4,11 @@
 * rf input
 xcoupler rf sigma p2 p4 gnd bq_coupler
 xsigma sigma gnd gnd rsil w=2u l=13.2u ; 50 ohm sigma termination
-xccp p2 inp cap_cmim w=36u l=36u ; 2 pF, 10 ohm at 8 GHz
-xccn p4 inn cap_cmim w=36u l=36u
-cplatep p2 gnd 10f ; bottom plate and wire estimate, absorbed in the coupler
+xccp1 p2 inp1 cap_cmim w=26u l=26u ; 1 pF a unit, 20 ohm at 8 GHz against its 117 ohm
+xccp2 p2 inp2 cap_cmim w=26u l=26u
+xccn1 p4 inn1 cap_cmim w=26u l=26u
+xccn2 p4 inn2 cap_cmim w=26u l=26u
+cplatep p2 gnd 10f ; both bottom plates and wire estimate, absorbed in the coupler
 cplaten p4 gnd 10f
 crf rf gnd 10f ; wire estimate, pad to coupler
 
@@ -27,7 +29,7 @@ cloqn loqn gnd 10f
 
 * analog blocks
 xbias nbias cbb locm vdd gnd bq_bias
-xcore inp inn cbb loip loin loqp loqn loadip loadin loadqp loadqn nbias
+xcore inp1 inp2 inn1 inn2 cbb loip loin loqp loqn loadip loadin loadqp loadqn nbias
 + trimih0 trimih1 trimih2 trimih3 trimih4 trimih5 trimib0 trimib1 trimib2 trimib3 trimib4 trimib5
 + trimqh0 trimqh1 trimqh2 trimqh3 trimqh4 trimqh5 trimqb0 trimqb1 trimqb2 trimqb3 trimqb4 trimqb5
 + vdd gnd bq_iq_core
