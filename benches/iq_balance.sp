@@ -49,10 +49,10 @@ set wr_singlescale
 set wr_vecnames
 op
 * tail sinks' drain voltage above saturation, the least of the four
-let margin_p1 = v(xdut.xcore.emitp1) - @n.xdut.xcore.xmsinkp1.nsg13_hv_nmos[vdss]
-let margin_p2 = v(xdut.xcore.emitp2) - @n.xdut.xcore.xmsinkp2.nsg13_hv_nmos[vdss]
-let margin_n1 = v(xdut.xcore.emitn1) - @n.xdut.xcore.xmsinkn1.nsg13_hv_nmos[vdss]
-let margin_n2 = v(xdut.xcore.emitn2) - @n.xdut.xcore.xmsinkn2.nsg13_hv_nmos[vdss]
+let margin_p1 = v(xdut.inp1) - @n.xdut.xcore.xmsinkp1.nsg13_hv_nmos[vdss]
+let margin_p2 = v(xdut.inp2) - @n.xdut.xcore.xmsinkp2.nsg13_hv_nmos[vdss]
+let margin_n1 = v(xdut.inn1) - @n.xdut.xcore.xmsinkn1.nsg13_hv_nmos[vdss]
+let margin_n2 = v(xdut.inn2) - @n.xdut.xcore.xmsinkn2.nsg13_hv_nmos[vdss]
 let sink_margin_v = min(min(margin_p1, margin_p2), min(margin_n1, margin_n2))
 echo "sink_margin_v = $&sink_margin_v"
 ac lin 41 8e9 12e9
