@@ -48,12 +48,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-* tail sinks' drain voltage above saturation, the least of the four
-let margin_p1 = v(xdut.inp1) - @n.xdut.xcore.xmsinkp1.nsg13_hv_nmos[vdss]
-let margin_p2 = v(xdut.inp2) - @n.xdut.xcore.xmsinkp2.nsg13_hv_nmos[vdss]
-let margin_n1 = v(xdut.inn1) - @n.xdut.xcore.xmsinkn1.nsg13_hv_nmos[vdss]
-let margin_n2 = v(xdut.inn2) - @n.xdut.xcore.xmsinkn2.nsg13_hv_nmos[vdss]
-let sink_margin_v = min(min(margin_p1, margin_p2), min(margin_n1, margin_n2))
+* tail sinks' drain voltage above saturation, the least of the eight
+let margin = unitvec(8)
+let margin[0] = v(xdut.xcore.emitp1a) - @n.xdut.xcore.xmsinkp1a.nsg13_hv_nmos[vdss]
+let margin[1] = v(xdut.xcore.emitp1b) - @n.xdut.xcore.xmsinkp1b.nsg13_hv_nmos[vdss]
+let margin[2] = v(xdut.xcore.emitp2a) - @n.xdut.xcore.xmsinkp2a.nsg13_hv_nmos[vdss]
+let margin[3] = v(xdut.xcore.emitp2b) - @n.xdut.xcore.xmsinkp2b.nsg13_hv_nmos[vdss]
+let margin[4] = v(xdut.xcore.emitn1a) - @n.xdut.xcore.xmsinkn1a.nsg13_hv_nmos[vdss]
+let margin[5] = v(xdut.xcore.emitn1b) - @n.xdut.xcore.xmsinkn1b.nsg13_hv_nmos[vdss]
+let margin[6] = v(xdut.xcore.emitn2a) - @n.xdut.xcore.xmsinkn2a.nsg13_hv_nmos[vdss]
+let margin[7] = v(xdut.xcore.emitn2b) - @n.xdut.xcore.xmsinkn2b.nsg13_hv_nmos[vdss]
+let sink_margin_v = vecmin(margin)
 echo "sink_margin_v = $&sink_margin_v"
 ac lin 41 8e9 12e9
 wrdata balance.txt i(vsenseip) i(vsensein) i(vsenseqp) i(vsenseqn)

@@ -4,9 +4,9 @@
 
 * common-base input pair
 * unit 1 of each side feeds the i quad and unit 2 the q quad, diagonal in the 2 x 2.
-* every unit has its own input port, coupling capacitor and sink, so no dc path joins
-* two units and each unit's current is set by its own sink, not by its vbe. a unit is
-* two instances, so that their area factors average.
+* every unit has its own input port and coupling capacitor, so no dc path joins two
+* units and their currents are set by their own sinks, not by their vbe. a unit is two
+* instances, so that their area factors average.
 xqinp1a quadip cbb emitp1a gnd npn13G2 Nx=1 ; 0.25 mA, i path
 xqinp1b quadip cbb emitp1b gnd npn13G2 Nx=1
 xqinp2a quadqp cbb emitp2a gnd npn13G2 Nx=1 ; 0.25 mA, q path
@@ -15,21 +15,27 @@ xqinn1a quadin cbb emitn1a gnd npn13G2 Nx=1
 xqinn1b quadin cbb emitn1b gnd npn13G2 Nx=1
 xqinn2a quadqn cbb emitn2a gnd npn13G2 Nx=1
 xqinn2b quadqn cbb emitn2b gnd npn13G2 Nx=1
-xrep1a emitp1a inp1 gnd rsil w=2u l=32u ; 116 ohm an instance, a unit's branch near the single core's
-xrep1b emitp1b inp1 gnd rsil w=2u l=32u
-xrep2a emitp2a inp2 gnd rsil w=2u l=32u
-xrep2b emitp2b inp2 gnd rsil w=2u l=32u
-xren1a emitn1a inn1 gnd rsil w=2u l=32u
-xren1b emitn1b inn1 gnd rsil w=2u l=32u
-xren2a emitn2a inn2 gnd rsil w=2u l=32u
-xren2b emitn2b inn2 gnd rsil w=2u l=32u
+xrep1a emitp1a inp1 gnd rsil w=2u l=27u ; 98 ohm an instance, rin 55 to 60 ohm a side
+xrep1b emitp1b inp1 gnd rsil w=2u l=27u
+xrep2a emitp2a inp2 gnd rsil w=2u l=27u
+xrep2b emitp2b inp2 gnd rsil w=2u l=27u
+xren1a emitn1a inn1 gnd rsil w=2u l=27u
+xren1b emitn1b inn1 gnd rsil w=2u l=27u
+xren2a emitn2a inn2 gnd rsil w=2u l=27u
+xren2b emitn2b inn2 gnd rsil w=2u l=27u
 xccbb cbb gnd cap_cmim w=26u l=26u ; 1 pF, rf ground at the bases
 
-* tail sinks, one a unit
-xmsinkp1 inp1 nbias gnd gnd sg13_hv_nmos w=43u l=1u ng=4 ; half the single core's sink a side
-xmsinkp2 inp2 nbias gnd gnd sg13_hv_nmos w=43u l=1u ng=4
-xmsinkn1 inn1 nbias gnd gnd sg13_hv_nmos w=43u l=1u ng=4
-xmsinkn2 inn2 nbias gnd gnd sg13_hv_nmos w=43u l=1u ng=4
+* tail sinks, one an instance
+* each sits behind its strip, which keeps its drain capacitance off the input node and
+* its drain clear of the strip's drop
+xmsinkp1a emitp1a nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2 ; a quarter of the single core's sink a side
+xmsinkp1b emitp1b nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkp2a emitp2a nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkp2b emitp2b nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkn1a emitn1a nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkn1b emitn1b nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkn2a emitn2a nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkn2b emitn2b nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
 
 * i quad
 xquadipp loadip loip quadip gnd npn13G2 Nx=1 ; one unit a device
