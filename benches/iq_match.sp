@@ -58,8 +58,8 @@ wrdata match.txt v(rf)
 * emitter network at 10 GHz
 * each unit's current is read across the 55 mohm series resistor inside its coupling
 * capacitor. The input resistance of a side is the real part of the impedance from the
-* coupler's output into both of its units, and each unit node's capacitance is the
-* imaginary part of its admittance into the core.
+* coupler's output into both of its units, each unit node's capacitance is the imaginary
+* part of its admittance into the core, and a side's is the sum of its two units'.
 ac lin 3 9.9e9 10.1e9
 let unit_p1 = (v(xdut.p2) - v(xdut.xccp1.1)) / 0.055
 let unit_p2 = (v(xdut.p2) - v(xdut.xccp2.1)) / 0.055
@@ -74,6 +74,10 @@ let node_n1_ff = 1e15 * imag(unit_n1[1] / v(xdut.inn1)[1]) / omega
 let node_n2_ff = 1e15 * imag(unit_n2[1] / v(xdut.inn2)[1]) / omega
 echo "rin_p_ohm = $&rin_p_ohm"
 echo "rin_n_ohm = $&rin_n_ohm"
+let node_p_ff = node_p1_ff + node_p2_ff
+let node_n_ff = node_n1_ff + node_n2_ff
+echo "node_p_ff = $&node_p_ff"
+echo "node_n_ff = $&node_n_ff"
 echo "node_p1_ff = $&node_p1_ff"
 echo "node_p2_ff = $&node_p2_ff"
 echo "node_n1_ff = $&node_n1_ff"
