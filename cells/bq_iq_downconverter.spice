@@ -4,7 +4,7 @@
 * rf input
 xcoupler rf sigma p2 p4 gnd bq_coupler
 xsigma sigma gnd gnd rsil w=2u l=13.2u ; 50 ohm sigma termination
-xccp1 p2 inp1 cap_cmim w=26u l=26u ; 1 pF a unit, 20 ohm at 8 GHz against its 117 ohm
+xccp1 p2 inp1 cap_cmim w=26u l=26u ; 1 pF a unit, 20 ohm at 8 GHz
 xccp2 p2 inp2 cap_cmim w=26u l=26u
 xccn1 p4 inn1 cap_cmim w=26u l=26u
 xccn2 p4 inn2 cap_cmim w=26u l=26u
