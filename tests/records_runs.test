@@ -190,5 +190,41 @@ test plot-iq-no-gain {a record whose every run failed gives no gain plot} -body 
     plot::iq_gain_rf [iq_table iq_failed.txt {{typical 8 - - -}}]
 } -returnCodes error -match glob -result {*has no gain of either path}
 
+# one two-tone run folder as the record reads it
+set two_tone_run [file join $root tests cases two_tone_run]
+set two_tone_figures [dict get $records::kinds two_tone figures]
+
+test two-tone-run {a two-tone run gives its row, its spectrum and its source} -body {
+    set run [records::run_rows two_tone typical -20 $two_tone_run $two_tone_figures]
+    set row [lindex [dict get $run rows] 0]
+    list [llength [dict get $run rows]] [lrange $row 0 1] [lindex $row 10] [lindex $row end] \
+        [dict get $run spectra] [dict get $run source] [dict get $run failures]
+} -result {1 {typical -20} 1.95 ok {{-20 50 -54.10} {-20 100 -10.20} {-20 150 -10.30}} {{extracted core}} {}}
+
+test two-tone-run-no-spectrum {a two-tone run without its spectrum keeps its row and fails} -body {
+    set folder [file join $scratch two_tone_no_spectrum]
+    file copy -force $two_tone_run $folder
+    file delete [file join $folder spectrum.txt]
+    set run [records::run_rows two_tone typical -20 $folder $two_tone_figures]
+    list [lindex [dict get $run rows] 0 end] [llength [dict get $run spectra]] \
+        [string match *spectrum.txt* [dict get $run failures]]
+} -result {ok 0 1}
+
+test two-tone-run-missing-figure {a two-tone run that lacks a figure fails with dashes} -body {
+    set folder [file join $scratch two_tone_no_figure]
+    file copy -force $two_tone_run $folder
+    set channel [open [file join $folder post.log] w]
+    puts $channel "low_in_dbm = -20.01"
+    close $channel
+    set run [records::run_rows two_tone typical -20 $folder $two_tone_figures]
+    list [lindex [dict get $run rows] 0 2] [lindex [dict get $run rows] 0 end] [llength [dict get $run spectra]] \
+        [string match "*no figure high_in_dbm" [lindex [dict get $run failures] 0]]
+} -result {- failed 0 1}
+
+test two-tone-no-folder {a two-tone level without a run folder fails} -body {
+    set run [records::run_rows two_tone typical -20 "" $two_tone_figures]
+    list [lindex [dict get $run rows] 0 end] [dict get $run failures]
+} -result {failed {{no run folder}}}
+
 file delete -force $scratch
 cleanupTests

@@ -487,9 +487,69 @@ proc records::run_spectrum {folder} {
     return $lines
 }
 
+# rows of one run of a transistor record, with the spectrum of a two-tone run and the
+# worst S11 that the bench read. A run that failed keeps its row with "-" for its
+# figures and "failed" in its status, and gives its reasons in failures.
+proc records::run_rows {kind corner value folder figures} {
+    set result [dict create rows {} spectra {} worst {} source {} failures {}]
+    set status ok
+    if {$folder eq ""} {
+        set found "no run folder"
+        set status failed
+    } elseif {[catch {records::run_figures $folder $figures} found]} {
+        set status failed
+    } elseif {[catch {netlist_source $folder} source]} {
+        set found $source
+        set status failed
+    }
+    if {$status eq "failed"} {
+        dict lappend result failures $found
+        set found [lrepeat [llength $figures] -]
+    } else {
+        dict set result source [list $source]
+    }
+    set minutes [expr {$folder eq "" ? "-" : [records::run_minutes $folder]}]
+
+    switch $kind {
+        gain_rf {
+            dict lappend result rows [list $corner $value [format %.4g [expr {$value - 0.1}]] {*}$found $minutes $status]
+        }
+        s11 {
+            if {$status eq "ok" && [catch {s11_curve $folder} curve]} {
+                dict lappend result failures $curve
+                set status failed
+            }
+            if {$status ne "ok"} {
+                dict lappend result rows [list $corner - - $minutes $status]
+                return $result
+            }
+            foreach {ghz s11} $curve {
+                dict lappend result rows [list $corner $ghz $s11 $minutes $status]
+            }
+            dict lappend result worst "$corner [lindex $found 0] dB at [lindex $found 1] GHz"
+        }
+        two_tone {
+            dict lappend result rows [list $corner $value {*}$found $minutes $status]
+            if {$status eq "ok"} {
+                if {[catch {run_spectrum $folder} lines]} {
+                    dict lappend result failures $lines
+                } else {
+                    foreach {mhz power} $lines {
+                        dict lappend result spectra [list $value $mhz $power]
+                    }
+                }
+            }
+        }
+        default {
+            dict lappend result rows [list $corner $value {*}$found $minutes $status]
+        }
+    }
+    return $result
+}
+
 # the transistor records
-# Each run becomes one row (one row a frequency for S11). A run that failed stays in the
-# table with "-" for its figures and "failed" in its status, and the record fails.
+# Each run becomes one row (one row a frequency for S11), and a run that failed fails
+# the record.
 proc records::transistors {kind corners values jobs out table} {
     variable kinds
     if {![dict exists $kinds $kind]} {
@@ -511,57 +571,13 @@ proc records::transistors {kind corners values jobs out table} {
     foreach entry [run_folders $out $bench $corners $parameter $values $samples] {
         lassign $entry corner value folder
         set where [string trim "$corner [expr {$samples > 0 ? "sample" : $parameter}] $value"]
-        set status ok
-        if {$folder eq ""} {
-            set found "no run folder"
-            set status failed
-        } elseif {[catch {records::run_figures $folder $figures} found]} {
-            set status failed
-        } elseif {[catch {netlist_source $folder} source]} {
-            set found $source
-            set status failed
-        }
-        if {$status eq "failed"} {
-            lappend failures "$where: $found"
-            set found [lrepeat [llength $figures] -]
-        } else {
-            lappend sources $source
-        }
-        set minutes [expr {$folder eq "" ? "-" : [records::run_minutes $folder]}]
-
-        switch $kind {
-            gain_rf {
-                lappend rows [list $corner $value [format %.4g [expr {$value - 0.1}]] {*}$found $minutes $status]
-            }
-            s11 {
-                if {$status eq "ok" && [catch {s11_curve $folder} curve]} {
-                    lappend failures "$where: $curve"
-                    set status failed
-                }
-                if {$status ne "ok"} {
-                    lappend rows [list $corner - - $minutes $status]
-                    continue
-                }
-                foreach {ghz s11} $curve {
-                    lappend rows [list $corner $ghz $s11 $minutes $status]
-                }
-                lappend worst "$corner [lindex $found 0] dB at [lindex $found 1] GHz"
-            }
-            two_tone {
-                lappend rows [list $corner $value {*}$found $minutes $status]
-                if {$status eq "ok"} {
-                    if {[catch {spectrum $folder} lines]} {
-                        lappend failures "$where: $lines"
-                    } else {
-                        foreach {mhz power} $lines {
-                            lappend spectra [list $value $mhz $power]
-                        }
-                    }
-                }
-            }
-            default {
-                lappend rows [list $corner $value {*}$found $minutes $status]
-            }
+        set run [run_rows $kind $corner $value $folder $figures]
+        lappend rows {*}[dict get $run rows]
+        lappend spectra {*}[dict get $run spectra]
+        lappend worst {*}[dict get $run worst]
+        lappend sources {*}[dict get $run source]
+        foreach failure [dict get $run failures] {
+            lappend failures "$where: $failure"
         }
     }
 
