@@ -19,10 +19,10 @@ record_iq_lo: generated sar
 	$(IQ_RECORD) -corners typical -values $(IQ_LO_DBM) -out $(RECORD_OUT)/iq_lo \
 	    -table $(RECORD_TABLES)/iq_lo.txt iq_lo
 
-# 20 mismatch samples of the whole pair at typical, calibration and conversion in each,
-# five at a time because each takes several minutes
+# 20 mismatch samples of the whole pair at each corner, calibration and conversion in
+# each, six at a time because each takes several minutes
 record_iq_mismatch: generated sar
-	$(TCLSH) tools/records.tcl -jobs 5 -corners typical -out $(RECORD_OUT)/iq_mismatch \
+	$(TCLSH) tools/records.tcl -jobs 6 -corners $(RECORD_CORNERS) -out $(RECORD_OUT)/iq_mismatch \
 	    -table $(RECORD_TABLES)/iq_mismatch.txt iq_mismatch
 
 record_iq_crossing: generated sar

@@ -190,6 +190,13 @@ test plot-iq-no-gain {a record whose every run failed gives no gain plot} -body 
     plot::iq_gain_rf [iq_table iq_failed.txt {{typical 8 - - -}}]
 } -returnCodes error -match glob -result {*has no gain of either path}
 
+test plot-iq-mismatch {the histogram counts the samples of every corner and names the corners} -body {
+    set text "# record: iq_mismatch\n# command: c\n# corner: typical, slow_cold\n# date: d\n# source: schematic (x)\n# status: complete\n"
+    append text "corner sample irr_db\ntypical 1 41.2\ntypical 2 -\nslow_cold 1 33.1\nslow_cold 2 35.6\n"
+    set script [plot::iq_mismatch [records::read_table [write iq_mismatch.txt $text]] 1.0]
+    list [regexp {3 mismatch samples, slow_cold, typical} $script] [regexp -all {with boxes} $script]
+} -result {1 1}
+
 # one two-tone run folder as the record reads it
 set two_tone_run [file join $root tests cases two_tone_run]
 set two_tone_figures [dict get $records::kinds two_tone figures]

@@ -209,7 +209,8 @@ proc plot::bins {table column width} {
 
 proc plot::iq_mismatch {table width} {
     lassign [bins $table irr_db $width] values bins
-    set text [preamble $table "IQ image rejection after calibration, [llength $values] mismatch samples, typical" \
+    set corners [lsort -unique [records::column $table corner]]
+    set text [preamble $table "IQ image rejection after calibration, [llength $values] mismatch samples, [join $corners {, }]" \
         "image rejection at 10 GHz, dB" "samples"]
     append text \n "set key top right" \n "set boxwidth [expr {0.9 * $width}]" \n "set style fill solid 0.6" \n \
         "set yrange \[0:*\]" \n \

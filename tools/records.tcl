@@ -28,7 +28,7 @@ namespace eval records {
         iq_lo {config signoff/bq_iq.toml bench iq_conversion parameter lo_dbm
             figures {gain_i_db gain_q_db ratio_db error_deg irr_db}}
         iq_mismatch {config signoff/bq_iq.toml bench iq_chain parameter {} samples 20
-            figures {irr_db ratio_db error_deg operating_offset_mv offset_mv gain_db}}
+            figures {irr_db ratio_db error_deg operating_offset_mv offset_mv gain_db supply_ma}}
     }
 
     # bench and figures of the IQ pair's runs at the crossings of passives against
