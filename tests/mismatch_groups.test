@@ -52,6 +52,12 @@ test groups-configuration {cells from the copy, samples on every row, no faults}
         [regexp -all -line {^samples = 10$} $text] [regexp -all {samples = 2|fault} $text]
 } -result {1 2 0}
 
+test groups-decks {a deck named in the map is taken from the copy, others stay} -body {
+    set text [groups::configuration "\[\[bench\]\]\ndeck = \"benches/a.sp\"\n\[\[bench\]\]\ndeck = \"benches/b.sp\"\n" \
+        /tmp/copy 10 {benches/a.sp /tmp/copy/benches/a.sp}]
+    list [regexp -line {^deck = "/tmp/copy/benches/a\.sp"$} $text] [regexp -line {^deck = "benches/b\.sp"$} $text]
+} -result {1 1}
+
 test groups-no-match {a keep pattern that matches no instance fails} -body {
     set folder [file join [temporaryDirectory] groups_cells]
     file mkdir $folder

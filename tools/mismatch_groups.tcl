@@ -77,8 +77,9 @@ proc groups::mask {text patterns} {
 }
 
 # the configuration with its cells taken from the copy, every row with samples and no
-# planted faults
-proc groups::configuration {text cells samples} {
+# planted faults. A deck that includes a level above the listed cells from $ROOT/cells
+# gets a copy in the scratch folder that includes the masked one instead.
+proc groups::configuration {text cells samples {decks {}}} {
     set out {}
     set skip 0
     set spec 0
@@ -95,6 +96,8 @@ proc groups::configuration {text cells samples} {
         if {$skip} continue
         if {[regexp {^\s*schematic\s*=} $line]} {
             set line "schematic = \"$cells/{cell}.spice\""
+        } elseif {[regexp {^\s*deck\s*=\s*"([^"]+)"} $line -> deck] && [dict exists $decks $deck]} {
+            set line "deck = \"[dict get $decks $deck]\""
         } elseif {$spec && [regexp {^\s*samples\s*=} $line]} {
             set line "samples = $samples"
             set has_samples 1
@@ -148,8 +151,22 @@ proc groups::main {argv} {
     set channel [open $opt(config)]
     set text [read $channel]
     close $channel
+    set decks {}
+    file mkdir $out/benches
+    foreach {line deck} [regexp -all -inline -line {^\s*deck\s*=\s*"([^"]+)"} $text] {
+        if {![file exists $deck]} continue
+        set channel [open $deck]
+        set deck_text [read $channel]
+        close $channel
+        if {[string first {$ROOT/cells/} $deck_text] < 0} continue
+        set copy $out/benches/[file tail $deck]
+        set channel [open $copy w]
+        puts -nonewline $channel [string map [list {$ROOT/cells/} $out/cells/] $deck_text]
+        close $channel
+        dict set decks $deck $copy
+    }
     set channel [open $out/config.toml w]
-    puts $channel [configuration $text $out/cells $opt(samples)]
+    puts $channel [configuration $text $out/cells $opt(samples) $decks]
     close $channel
     set channel [open $out/kept.txt w]
     puts $channel [join $kept \n]
