@@ -3,20 +3,59 @@
 * ptat core
 * mn1 and mn2 hold both hbt collectors near one vbe. a collector left at the
 * mirror gate would see about 1.9 V vce at fast_hot.
-xmp1 cascode mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; long l for match, wide for the locm source headroom
-xmp2 mirror mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; same as mp1
-xmn1 cascode cascode base gnd sg13_hv_nmos w=20u l=1u ng=2 ; low vgs, mp1 headroom at slow_cold
-xmn2 mirror cascode collector gnd sg13_hv_nmos w=20u l=1u ng=2 ; matches mn1
-xq1 base base gnd gnd npn13G2 Nx=1 ; 1 unit
-xq2a collector base emitter gnd npn13G2 Nx=1 ; 8 units against q1
-xq2b collector base emitter gnd npn13G2 Nx=1
-xq2c collector base emitter gnd npn13G2 Nx=1
-xq2d collector base emitter gnd npn13G2 Nx=1
-xq2e collector base emitter gnd npn13G2 Nx=1
-xq2f collector base emitter gnd npn13G2 Nx=1
-xq2g collector base emitter gnd npn13G2 Nx=1
-xq2h collector base emitter gnd npn13G2 Nx=1
-xrptat emitter gnd gnd rsil w=1u l=163u ; 1.1 kohm, 50 uA at 27 C
+xmp1 cascode mirror vdd vdd sg13_hv_pmos w=320u l=2u ng=32 ; 4x mp2, the q1 branch at 200 uA
+xmp2 mirror mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; long l for match, wide for the locm source headroom
+xmn1 cascode cascode base gnd sg13_hv_nmos w=1280u l=1u ng=128 ; 4x mn2 at 4x its current
+xmn2 mirror cascode collector gnd sg13_hv_nmos w=320u l=1u ng=32 ; 0.4 mV of offset, low vgs for mp1 headroom
+
+* ptat units
+* the kit draws one 10% area factor per npn13G2 instance whatever its nx, so every
+* unit is its own instance and the spread of delta-vbe falls with their count. q1 runs
+* at 16x the density of q2 (4x the current, a quarter of the units), about 74 mV of delta-vbe.
+* the 40 units will sit in a 4 x 10 array inside a ring of dummies: q1 at columns 4
+* and 7 of rows 1 and 4 and at columns 2 and 9 of rows 2 and 3, point-symmetric about
+* the centre, and q2 in the other 32 places, so both groups share one centroid.
+xq1_1 base base gnd gnd npn13G2 Nx=1 ; 8 units at 25 uA
+xq1_2 base base gnd gnd npn13G2 Nx=1
+xq1_3 base base gnd gnd npn13G2 Nx=1
+xq1_4 base base gnd gnd npn13G2 Nx=1
+xq1_5 base base gnd gnd npn13G2 Nx=1
+xq1_6 base base gnd gnd npn13G2 Nx=1
+xq1_7 base base gnd gnd npn13G2 Nx=1
+xq1_8 base base gnd gnd npn13G2 Nx=1
+xq2_1 collector base emitter gnd npn13G2 Nx=1 ; 32 units at 1.56 uA, q1 at 16x their density
+xq2_2 collector base emitter gnd npn13G2 Nx=1
+xq2_3 collector base emitter gnd npn13G2 Nx=1
+xq2_4 collector base emitter gnd npn13G2 Nx=1
+xq2_5 collector base emitter gnd npn13G2 Nx=1
+xq2_6 collector base emitter gnd npn13G2 Nx=1
+xq2_7 collector base emitter gnd npn13G2 Nx=1
+xq2_8 collector base emitter gnd npn13G2 Nx=1
+xq2_9 collector base emitter gnd npn13G2 Nx=1
+xq2_10 collector base emitter gnd npn13G2 Nx=1
+xq2_11 collector base emitter gnd npn13G2 Nx=1
+xq2_12 collector base emitter gnd npn13G2 Nx=1
+xq2_13 collector base emitter gnd npn13G2 Nx=1
+xq2_14 collector base emitter gnd npn13G2 Nx=1
+xq2_15 collector base emitter gnd npn13G2 Nx=1
+xq2_16 collector base emitter gnd npn13G2 Nx=1
+xq2_17 collector base emitter gnd npn13G2 Nx=1
+xq2_18 collector base emitter gnd npn13G2 Nx=1
+xq2_19 collector base emitter gnd npn13G2 Nx=1
+xq2_20 collector base emitter gnd npn13G2 Nx=1
+xq2_21 collector base emitter gnd npn13G2 Nx=1
+xq2_22 collector base emitter gnd npn13G2 Nx=1
+xq2_23 collector base emitter gnd npn13G2 Nx=1
+xq2_24 collector base emitter gnd npn13G2 Nx=1
+xq2_25 collector base emitter gnd npn13G2 Nx=1
+xq2_26 collector base emitter gnd npn13G2 Nx=1
+xq2_27 collector base emitter gnd npn13G2 Nx=1
+xq2_28 collector base emitter gnd npn13G2 Nx=1
+xq2_29 collector base emitter gnd npn13G2 Nx=1
+xq2_30 collector base emitter gnd npn13G2 Nx=1
+xq2_31 collector base emitter gnd npn13G2 Nx=1
+xq2_32 collector base emitter gnd npn13G2 Nx=1
+xrptat emitter gnd gnd rsil w=1u l=215u ; 1.48 kohm, 50 uA at 27 C
 
 * start-up
 * the core also rests at zero current. the kick device pulls the mirror gates
@@ -26,8 +65,8 @@ xmsn startup nbias gnd gnd sg13_hv_nmos w=2u l=1u ng=1 ; overrides the pull-up
 xmsk mirror startup gnd gnd sg13_hv_nmos w=1u l=1u ng=1 ; kick, limited by mp2
 
 * nbias reference
-xmp3 nbias mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; 1:1 with the core
-xmnref nbias nbias gnd gnd sg13_hv_nmos w=4u l=1u ng=1 ; reference for every sink
+xmp3 nbias mirror vdd vdd sg13_hv_pmos w=320u l=2u ng=32 ; 4x the core, 200 uA
+xmnref nbias nbias gnd gnd sg13_hv_nmos w=16u l=1u ng=4 ; reference for every sink, 4 um fingers at 50 uA each
 
 * cb base replica
 * a vbe multiplier over a ptat drop holds cbb near 1.41 V, so the emitter nodes sit
