@@ -55,7 +55,9 @@ xq2_29 collector base emitter gnd npn13G2 Nx=1
 xq2_30 collector base emitter gnd npn13G2 Nx=1
 xq2_31 collector base emitter gnd npn13G2 Nx=1
 xq2_32 collector base emitter gnd npn13G2 Nx=1
-xrptat emitter gnd gnd rsil w=1u l=215u ; 1.48 kohm, 50 uA at 27 C
+* xrptat sets the core 0.5% above 50 uA at 27 C. units this small run about 0.5% steeper
+* over temperature, and the cb units' input resistance needs the full current at slow_cold.
+xrptat emitter gnd gnd rsil w=1u l=214u ; 1.47 kohm
 
 * start-up
 * the core also rests at zero current. the kick device pulls the mirror gates
