@@ -8,6 +8,9 @@ buckle-quad iq pair supply current, both quads switching at a 9.9 GHz LO, with t
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vlogic}
 
+* own rail for the idle logic, so the supply figure holds the ip alone
+vbench vbench 0 {vlogic}
+
 * lo generator, 0 dBm available into 100 ohm differential
 vlop losourcep 0 sin(0 0.447 9.9e9)
 vlon losourcen 0 sin(0 -0.447 9.9e9)
@@ -21,8 +24,8 @@ xloadin ifin ifimid 0 rsil w=2u l=13.2u
 xloadqp ifqp ifqmid 0 rsil w=2u l=13.2u
 xloadqn ifqn ifqmid 0 rsil w=2u l=13.2u
 
-xlogici trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 cmpi_clk cmpi vlogic 0 idle_logic
-xlogicq trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 cmpq_clk cmpq vlogic 0 idle_logic
+xlogici trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 cmpi_clk cmpi vbench 0 idle_logic
+xlogicq trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 cmpq_clk cmpq vbench 0 idle_logic
 
 xdut rf lop lon ifip ifin ifqp ifqn trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5
 + cmpi_clk cmpq_clk cmpi cmpq vdd vlogic 0 bq_iq_downconverter
