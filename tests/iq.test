@@ -21,18 +21,18 @@ proc grid {stop points} {
 
 # mixer outputs
 # Each path is the RF tone times its LO, so the IF carries the sideband as a real mixer
-# does, with the sum term left in. The Q LO lags I by 90 degrees less the error, and the
-# Q path has the given gain over I.
+# does, with the sum term left in. The Q LO leads I by 90 degrees less the error, as at the
+# quad bases, and the Q path has the given gain over I.
 proc paths {rf_hz lo_hz error_deg ratio_db} {
     set time [grid 20e-9 16000]
     set pi [expr {acos(-1)}]
-    set lag [expr {(90.0 - $error_deg) * $pi / 180.0}]
+    set lead [expr {(90.0 - $error_deg) * $pi / 180.0}]
     set gain [expr {10.0 ** ($ratio_db / 20.0)}]
     set ip {}; set in {}; set qp {}; set qn {}
     foreach t $time {
         set rf [expr {0.1 * cos(2 * $pi * $rf_hz * $t)}]
         set i [expr {$rf * cos(2 * $pi * $lo_hz * $t)}]
-        set q [expr {$gain * $rf * cos(2 * $pi * $lo_hz * $t - $lag)}]
+        set q [expr {$gain * $rf * cos(2 * $pi * $lo_hz * $t + $lead)}]
         lappend ip [expr {1.2 + $i / 2}]
         lappend in [expr {1.2 - $i / 2}]
         lappend qp [expr {1.2 + $q / 2}]
@@ -75,31 +75,37 @@ test irr-formula {the closed form for 1 degree and 0.1 dB alone} -body {
         [format %.2f [measure::irr_db -0.1 0.0]] [format %.2f [measure::irr_db 0.0 -1.0]]
 } -result {41.18 44.80 44.80 41.18}
 
-test relation-upper {the RF above the LO reads Q leading I, with the error's sign} -body {
+test relation-upper {the RF above the LO reads Q lagging I at the IF, with the error's sign} -body {
     set relation [relation 10.0e9 9.9e9 1.0 0.0]
-    list [dict get $relation sideband] [near [dict get $relation error_deg] -1.0 0.05] \
-        [near [dict get $relation phase_deg] 89.0 0.05]
+    list [dict get $relation sideband] [near [dict get $relation error_deg] 1.0 0.05] \
+        [near [dict get $relation phase_deg] -89.0 0.05]
+} -result {-1 1 1}
+
+test relation-lower {the RF below the LO reads an error near 180 degrees and no image rejection} -body {
+    set relation [relation 9.8e9 9.9e9 1.0 0.0]
+    list [dict get $relation sideband] [near [dict get $relation error_deg] 179.0 0.05] \
+        [expr {[irr $relation] < 0.0}]
 } -result {1 1 1}
 
-test relation-lower {the RF below the LO flips the sideband and the error} -body {
-    set relation [relation 9.8e9 9.9e9 1.0 0.0]
-    list [dict get $relation sideband] [near [dict get $relation error_deg] 1.0 0.05]
-} -result {-1 1}
-
-test relation-swapped {I and Q swapped flip the sideband and the error} -body {
+test relation-swapped {I and Q swapped read an error near 180 degrees and no image rejection} -body {
     set relation [relation 10.0e9 9.9e9 1.0 0.0 1]
-    list [dict get $relation sideband] [near [dict get $relation error_deg] 1.0 0.05] \
-        [near [dict get $relation ratio_db] 0.0 0.01]
-} -result {-1 1 1}
+    list [dict get $relation sideband] [near [dict get $relation error_deg] 179.0 0.05] \
+        [near [dict get $relation ratio_db] 0.0 0.01] [expr {[irr $relation] < 0.0}]
+} -result {1 1 1 1}
 
 test relation-swapped-gain {I and Q swapped turn the gain ratio over} -body {
     set relation [relation 10.0e9 9.9e9 0.0 0.5 1]
     near [dict get $relation ratio_db] -0.5 0.01
 } -result 1
 
-test relation-in-phase {I and Q in phase have no sideband and fail} -body {
-    measure::phasor_relation 1.0 0.0 0.5 0.0
-} -returnCodes error -match glob -result {*in phase or antiphase*}
+test relation-in-phase {I and Q in phase read a 90 degree error and no image rejection} -body {
+    set relation [measure::phasor_relation 1.0 0.0 1.0 0.0 $measure::lo_quadrature_deg]
+    list [near [dict get $relation error_deg] -90.0 1e-9] [near [irr $relation] 0.0 1e-9]
+} -result {1 1}
+
+test relation-expected {an expected phase other than +90 or -90 degrees fails} -body {
+    measure::phasor_relation 1.0 0.0 0.0 1.0 0.0
+} -returnCodes error -match glob -result {*not +90 or -90*}
 
 test relation-silent-q {a silent Q path fails} -body {
     lassign [paths 10.0e9 9.9e9 0.0 0.0] time ip in qp qn
@@ -109,19 +115,28 @@ test relation-silent-q {a silent Q path fails} -body {
 test phasor-known {phasors 91 degrees apart read a 1 degree error} -body {
     set pi [expr {acos(-1)}]
     set relation [measure::phasor_relation 0.2 0.0 [expr {0.2 * cos(91 * $pi / 180)}] \
-        [expr {0.2 * sin(91 * $pi / 180)}]]
+        [expr {0.2 * sin(91 * $pi / 180)}] $measure::lo_quadrature_deg]
     list [dict get $relation sideband] [near [dict get $relation error_deg] 1.0 1e-9]
 } -result {1 1}
+
+test phasor-crossed {at the bases, Q lagging I reads an error near 180 degrees} -body {
+    set pi [expr {acos(-1)}]
+    set relation [measure::phasor_relation 0.2 0.0 [expr {0.2 * cos(-89 * $pi / 180)}] \
+        [expr {0.2 * sin(-89 * $pi / 180)}] $measure::lo_quadrature_deg]
+    list [dict get $relation sideband] [near [dict get $relation error_deg] -179.0 1e-9] \
+        [expr {[irr $relation] < 0.0}]
+} -result {-1 1 1}
 
 test phasor-wrap {phases either side of 180 degrees wrap into one turn} -body {
     set pi [expr {acos(-1)}]
     set relation [measure::phasor_relation [expr {cos(170 * $pi / 180)}] [expr {sin(170 * $pi / 180)}] \
-        [expr {cos(-100 * $pi / 180)}] [expr {sin(-100 * $pi / 180)}]]
-    list [dict get $relation sideband] [near [dict get $relation phase_deg] 90.0 1e-9]
-} -result {1 1}
+        [expr {cos(-100 * $pi / 180)}] [expr {sin(-100 * $pi / 180)}] $measure::lo_quadrature_deg]
+    list [dict get $relation sideband] [near [dict get $relation phase_deg] 90.0 1e-9] \
+        [near [dict get $relation error_deg] 0.0 1e-9]
+} -result {1 1 1}
 
 test phasor-garbled {a phasor part that is not a number fails} -body {
-    measure::phasor_relation 0.2 nan 0.0 0.2
+    measure::phasor_relation 0.2 nan 0.0 0.2 $measure::lo_quadrature_deg
 } -returnCodes error -match glob -result {*not a number*}
 
 # sweeps for the worst quadrature, the worst point first and then last
@@ -139,7 +154,7 @@ proc sweep {errors ratios} {
         lappend q_im [expr {$gain * sin($angle)}]
         set f [expr {$f + 1e9}]
     }
-    return [measure::quadrature_worst $frequency $i_re $i_im $q_re $q_im]
+    return [measure::quadrature_worst $frequency $i_re $i_im $q_re $q_im $measure::lo_quadrature_deg]
 }
 
 test quadrature-worst-orders {the largest error and ratio are found in either order} -body {
@@ -155,16 +170,21 @@ test quadrature-worst-magnitude {a negative error outweighs a smaller positive o
     format %.3f [dict get [sweep {0.3 -0.6} {0.0 0.0}] error_deg]
 } -result 0.600
 
-test quadrature-sideband-change {a sweep whose sideband turns over fails} -body {
-    sweep {0.1 -179.0} {0.0 0.0}
-} -returnCodes error -match glob -result {*sideband changes*}
+test quadrature-turned-point {a sweep whose Q turns over at one point reads that point's error} -body {
+    set worst [sweep {0.1 -179.0} {0.0 0.0}]
+    list [format %.1f [dict get $worst error_deg]] [format %.0e [dict get $worst error_hz]]
+} -result {179.0 9e+09}
+
+test quadrature-crossed {a sweep with Q lagging I at every point reads errors near 180 degrees} -body {
+    format %.1f [dict get [sweep {-179.5 -179.0 -178.6} {0.0 0.0 0.0}] error_deg]
+} -result 179.5
 
 test quadrature-unequal {columns of unequal length fail} -body {
-    measure::quadrature_worst {8e9 9e9} {0.3 0.3} {0 0} {0} {0.3 0.3}
+    measure::quadrature_worst {8e9 9e9} {0.3 0.3} {0 0} {0} {0.3 0.3} $measure::lo_quadrature_deg
 } -returnCodes error -match glob -result {*unequal length*}
 
 test quadrature-empty {an empty sweep fails} -body {
-    measure::quadrature_worst {} {} {} {} {}
+    measure::quadrature_worst {} {} {} {} {} $measure::lo_quadrature_deg
 } -returnCodes error -match glob -result {*no points*}
 
 # worst of the two paths, as the chain picks them
@@ -204,6 +224,13 @@ test conversion-known {a Q path 0.5 dB below I and 89 degrees behind it} -body {
         [near [dict get $figures error_deg] 1.0 0.05] \
         [near [dict get $figures irr_db] [measure::irr_db -0.5 1.0] 0.05]
 } -result {{gain_i_db gain_q_db gain_db ratio_db error_deg sideband irr_db} 1 1 -1 1 1}
+
+test conversion-swapped {I and Q outputs swapped read an error near 180 degrees and no image rejection} -body {
+    lassign [outputs 0.04 -0.5 89.0] time ip in qp qn source
+    set figures [measure::iq_conversion $time $qp $qn $ip $in $source 100e6 10e9 0 20e-9 50 100]
+    list [dict get $figures sideband] [near [dict get $figures error_deg] 179.0 0.05] \
+        [expr {[dict get $figures irr_db] < 0.0}]
+} -result {1 1 1}
 
 test conversion-lesser-orders {the lesser gain is the Q path's or the I path's, either way} -body {
     lassign [outputs 0.04 0.5 90.5] time ip in qp qn source

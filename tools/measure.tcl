@@ -155,38 +155,54 @@ proc measure::nf_dsb_db {output_density rload gain_db} {
 }
 
 # quadrature of two paths
-# Phase of Q against I wrapped to (-180, 180], amplitude ratio of Q over I in dB, the
-# sideband (+1 where Q leads I, -1 where it lags) and the phase error from exactly 90
-# degrees on that side. Swapping I and Q, or moving the RF below the LO, flips the sign of
-# both the sideband and the error.
-proc measure::Relation {i_amplitude i_phase q_amplitude q_phase} {
+# The wanted sideband is the upper one (RF above the LO). The LO's Q leads I by 90 degrees
+# at the quad bases, so Q lags I by 90 degrees at the IF, and the chip's combiner is built
+# for exactly that. Every relation is read against one of these fixed phases, never
+# against the side on which Q happens to fall, so a pair with I and Q swapped, or with the
+# RF below the LO, reads a phase error near 180 degrees.
+namespace eval measure {
+    variable if_quadrature_deg -90.0
+    variable lo_quadrature_deg 90.0
+}
+
+proc measure::Wrap {degrees} {
+    set degrees [expr {fmod($degrees, 360.0)}]
+    if {$degrees > 180.0} {
+        return [expr {$degrees - 360.0}]
+    } elseif {$degrees <= -180.0} {
+        return [expr {$degrees + 360.0}]
+    }
+    return $degrees
+}
+
+# Phase of Q against I wrapped to (-180, 180], amplitude ratio of Q over I in dB, the side
+# on which Q falls (+1 where it leads I, -1 where it lags) and the phase error from the
+# expected phase.
+proc measure::Relation {i_amplitude i_phase q_amplitude q_phase expected_deg} {
     if {$i_amplitude <= 0 || $q_amplitude <= 0} {
         error "no tone on the I or Q path (amplitudes $i_amplitude and $q_amplitude)"
     }
-    set phase [expr {fmod($q_phase - $i_phase, 360.0)}]
-    if {$phase > 180.0} {
-        set phase [expr {$phase - 360.0}]
-    } elseif {$phase <= -180.0} {
-        set phase [expr {$phase + 360.0}]
+    if {abs($expected_deg) != 90.0} {
+        error "expected phase $expected_deg is not +90 or -90 degrees"
     }
-    if {$phase == 0.0 || abs($phase) == 180.0} {
-        error "I and Q are in phase or antiphase ($phase degrees), so no sideband can be read"
-    }
-    set sideband [expr {$phase > 0 ? 1 : -1}]
+    set phase [Wrap [expr {$q_phase - $i_phase}]]
     return [dict create i_amplitude $i_amplitude q_amplitude $q_amplitude \
         ratio_db [wave::db20 [expr {double($q_amplitude) / $i_amplitude}]] \
-        phase_deg $phase sideband $sideband error_deg [expr {$phase - 90.0 * $sideband}]]
+        phase_deg $phase sideband [expr {$phase >= 0 ? 1 : -1}] \
+        error_deg [Wrap [expr {$phase - $expected_deg}]]]
 }
 
-# IF tones of both paths over the window, each the difference of its outputs
+# IF tones of both paths over the window, each the difference of its outputs, against the
+# upper sideband's Q lagging I
 proc measure::iq_relation {time ip in qp qn if_hz start stop} {
+    variable if_quadrature_deg
     lassign [wave::tone $time [Difference $ip $in] $if_hz $start $stop] i_amplitude i_phase
     lassign [wave::tone $time [Difference $qp $qn] $if_hz $start $stop] q_amplitude q_phase
-    return [Relation $i_amplitude $i_phase $q_amplitude $q_phase]
+    return [Relation $i_amplitude $i_phase $q_amplitude $q_phase $if_quadrature_deg]
 }
 
-# phasors of both paths from .ac, each already differential
-proc measure::phasor_relation {i_re i_im q_re q_im} {
+# phasors of both paths from .ac, each already differential, against the expected phase
+proc measure::phasor_relation {i_re i_im q_re q_im expected_deg} {
     foreach value [list $i_re $i_im $q_re $q_im] {
         if {![wave::number $value]} {
             error "phasor part $value is not a number"
@@ -194,13 +210,13 @@ proc measure::phasor_relation {i_re i_im q_re q_im} {
     }
     set degrees [expr {180.0 / acos(-1)}]
     return [Relation [expr {hypot($i_re, $i_im)}] [expr {atan2($i_im, $i_re) * $degrees}] \
-        [expr {hypot($q_re, $q_im)}] [expr {atan2($q_im, $q_re) * $degrees}]]
+        [expr {hypot($q_re, $q_im)}] [expr {atan2($q_im, $q_re) * $degrees}] $expected_deg]
 }
 
 # worst quadrature over a sweep
 # Largest magnitudes of phase error and amplitude ratio over the points of an .ac sweep,
-# each with its frequency. Every point must read the same sideband.
-proc measure::quadrature_worst {frequency i_re i_im q_re q_im} {
+# each with its frequency, against the expected phase at every point.
+proc measure::quadrature_worst {frequency i_re i_im q_re q_im expected_deg} {
     if {[llength $frequency] == 0} {
         error "no points in the quadrature sweep"
     }
@@ -211,20 +227,15 @@ proc measure::quadrature_worst {frequency i_re i_im q_re q_im} {
     }
     set errors {}
     set ratios {}
-    set sidebands {}
     foreach a $i_re b $i_im c $q_re d $q_im {
-        set relation [phasor_relation $a $b $c $d]
+        set relation [phasor_relation $a $b $c $d $expected_deg]
         lappend errors [expr {abs([dict get $relation error_deg])}]
         lappend ratios [expr {abs([dict get $relation ratio_db])}]
-        lappend sidebands [dict get $relation sideband]
-    }
-    if {[llength [lsort -unique $sidebands]] != 1} {
-        error "the sideband changes within the sweep"
     }
     lassign [wave::worst $errors max] error error_index
     lassign [wave::worst $ratios max] ratio ratio_index
     return [dict create error_deg $error error_hz [lindex $frequency $error_index] \
-        ratio_db $ratio ratio_hz [lindex $frequency $ratio_index] sideband [lindex $sidebands 0]]
+        ratio_db $ratio ratio_hz [lindex $frequency $ratio_index]]
 }
 
 # conversion of both paths
@@ -260,6 +271,9 @@ proc measure::irr_db {ratio_db error_deg} {
     set image [expr {1.0 - 2.0 * $gain * $cosine + $gain ** 2}]
     if {$image <= 0} {
         error "no image left to reject (ratio $ratio_db dB, error $error_deg degrees)"
+    }
+    if {$wanted <= 0} {
+        error "no wanted sideband left (ratio $ratio_db dB, error $error_deg degrees)"
     }
     return [wave::db10 [expr {$wanted / $image}]]
 }
