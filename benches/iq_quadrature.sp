@@ -1,4 +1,4 @@
-buckle-quad iq pair LO quadrature at the quad bases, 8 to 12 GHz, LO port match
+buckle-quad iq pair LO quadrature at the quad bases, 7.9 to 12 GHz, LO port match
 .include $ROOT/cells/bq_iq_downconverter.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/idle_logic.inc
@@ -37,7 +37,7 @@ let base_common_mode_v = (v(xdut.loip) + v(xdut.loin) + v(xdut.loqp) + v(xdut.lo
 let base_drop_mv = 1000 * (v(xdut.locm) - base_common_mode_v)
 echo "base_common_mode_v = $&base_common_mode_v"
 echo "base_drop_mv = $&base_drop_mv"
-ac lin 41 8e9 12e9
+ac lin 42 7.9e9 12e9
 wrdata band.txt v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn) v(lop) v(lon)
 * three points a run, since ngspice sweeps one point for lin 2 and a waveform file
 * needs two
@@ -49,5 +49,7 @@ echo "open_circuit 0.894" > setup.txt
 echo "sideband_hz 10e9" >> setup.txt
 echo "calibration_hz 1e9" >> setup.txt
 echo "operating_hz 9.9e9" >> setup.txt
+echo "lo_band_start_hz 7.9e9" >> setup.txt
+echo "lo_band_stop_hz 11.9e9" >> setup.txt
 .endc
 .end
