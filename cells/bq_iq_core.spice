@@ -1,22 +1,41 @@
-.subckt bq_iq_core inp inn cbb loip loin loqp loqn loadip loadin loadqp loadqn nbias
+.subckt bq_iq_core inp1 inp2 inn1 inn2 cbb loip loin loqp loqn loadip loadin loadqp loadqn nbias
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimib0 trimib1 trimib2 trimib3 trimib4 trimib5
 + trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimqb0 trimqb1 trimqb2 trimqb3 trimqb4 trimqb5 vdd gnd
 
 * common-base input pair
-* unit 1 of each side feeds the i quad and unit 2 the q quad, diagonal in the 2 x 2
-xqinp1 quadip cbb emitp1 gnd npn13G2 Nx=1 ; 0.5 mA, i path
-xqinp2 quadqp cbb emitp2 gnd npn13G2 Nx=1 ; 0.5 mA, q path
-xqinn1 quadin cbb emitn1 gnd npn13G2 Nx=1
-xqinn2 quadqn cbb emitn2 gnd npn13G2 Nx=1
-xrep1 emitp1 inp gnd rsil w=2u l=9.4u ; 37 ohm a unit, the single core's network
-xrep2 emitp2 inp gnd rsil w=2u l=9.4u
-xren1 emitn1 inn gnd rsil w=2u l=9.4u
-xren2 emitn2 inn gnd rsil w=2u l=9.4u
+* unit 1 of each side feeds the i quad and unit 2 the q quad, diagonal in the 2 x 2.
+* every unit has its own input port and coupling capacitor, so no dc path joins two
+* units and their currents are set by their own sinks, not by their vbe. a unit is two
+* instances, so that their area factors average.
+xqinp1a quadip cbb emitp1a gnd npn13G2 Nx=1 ; 0.25 mA, i path
+xqinp1b quadip cbb emitp1b gnd npn13G2 Nx=1
+xqinp2a quadqp cbb emitp2a gnd npn13G2 Nx=1 ; 0.25 mA, q path
+xqinp2b quadqp cbb emitp2b gnd npn13G2 Nx=1
+xqinn1a quadin cbb emitn1a gnd npn13G2 Nx=1
+xqinn1b quadin cbb emitn1b gnd npn13G2 Nx=1
+xqinn2a quadqn cbb emitn2a gnd npn13G2 Nx=1
+xqinn2b quadqn cbb emitn2b gnd npn13G2 Nx=1
+xrep1a emitp1a inp1 gnd rsil w=2u l=27u ; 98 ohm an instance, rin 55 to 60 ohm a side
+xrep1b emitp1b inp1 gnd rsil w=2u l=27u
+xrep2a emitp2a inp2 gnd rsil w=2u l=27u
+xrep2b emitp2b inp2 gnd rsil w=2u l=27u
+xren1a emitn1a inn1 gnd rsil w=2u l=27u
+xren1b emitn1b inn1 gnd rsil w=2u l=27u
+xren2a emitn2a inn2 gnd rsil w=2u l=27u
+xren2b emitn2b inn2 gnd rsil w=2u l=27u
 xccbb cbb gnd cap_cmim w=26u l=26u ; 1 pF, rf ground at the bases
 
-* tail sinks
-xmsinkp inp nbias gnd gnd sg13_hv_nmos w=86u l=1u ng=8 ; as in the single core
-xmsinkn inn nbias gnd gnd sg13_hv_nmos w=86u l=1u ng=8
+* tail sinks, one an instance
+* each sits behind its strip, which keeps its drain capacitance off the input node and
+* its drain clear of the strip's drop
+xmsinkp1a emitp1a nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2 ; a quarter of the single core's sink a side
+xmsinkp1b emitp1b nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkp2a emitp2a nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkp2b emitp2b nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkn1a emitn1a nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkn1b emitn1b nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkn2a emitn2a nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
+xmsinkn2b emitn2b nbias gnd gnd sg13_hv_nmos w=21.5u l=1u ng=2
 
 * i quad
 xquadipp loadip loip quadip gnd npn13G2 Nx=1 ; one unit a device
