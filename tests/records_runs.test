@@ -233,5 +233,31 @@ test two-tone-no-folder {a two-tone level without a run folder fails} -body {
     list [lindex [dict get $run rows] 0 end] [dict get $run failures]
 } -result {failed {{no run folder}}}
 
+# a whole two-tone record, its table written from a run folder laid out as signoff sim
+# lays it out, with the simulation itself replaced by what signoff sim returns
+test two-tone-record {a two-tone record writes its table and its spectrum from its run folder} -setup {
+    set out [file join $scratch two_tone_record out]
+    file mkdir [file join $out spec two_tone]
+    file copy -force $two_tone_run [file join $out spec two_tone typical_tone_dbm_-20]
+    set log [write two_tone_record/out.log "row iip3, met on the schematic\n"]
+    rename records::simulate records::simulate_saved
+    proc records::simulate {config bench corners at samples jobs out} {
+        return [dict create command "signoff sim $config $bench" failed 0 \
+            log [file join $::scratch two_tone_record out.log] date "2026-01-01 00:00 UTC" minutes 0.1]
+    }
+    set records::root /
+} -body {
+    set table [file join $scratch two_tone_record two_tone.txt]
+    set failures [records::transistors two_tone typical -20 1 $out $table]
+    set read [records::read_table $table]
+    set spectrum [records::read_table [file join $scratch two_tone_record two_tone_spectrum.txt]]
+    list $failures [dict get $read header status] [llength [dict get $read rows]] \
+        [lindex [dict get $read rows] 0 end] [llength [dict get $spectrum rows]]
+} -cleanup {
+    set records::root $root
+    rename records::simulate {}
+    rename records::simulate_saved records::simulate
+} -result {{} complete 1 ok 3}
+
 file delete -force $scratch
 cleanupTests

@@ -571,12 +571,12 @@ proc records::transistors {kind corners values jobs out table} {
     foreach entry [run_folders $out $bench $corners $parameter $values $samples] {
         lassign $entry corner value folder
         set where [string trim "$corner [expr {$samples > 0 ? "sample" : $parameter}] $value"]
-        set run [run_rows $kind $corner $value $folder $figures]
-        lappend rows {*}[dict get $run rows]
-        lappend spectra {*}[dict get $run spectra]
-        lappend worst {*}[dict get $run worst]
-        lappend sources {*}[dict get $run source]
-        foreach failure [dict get $run failures] {
+        set found [run_rows $kind $corner $value $folder $figures]
+        lappend rows {*}[dict get $found rows]
+        lappend spectra {*}[dict get $found spectra]
+        lappend worst {*}[dict get $found worst]
+        lappend sources {*}[dict get $found source]
+        foreach failure [dict get $found failures] {
             lappend failures "$where: $failure"
         }
     }
