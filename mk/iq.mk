@@ -26,4 +26,4 @@ record_iq_mismatch: generated sar
 	    -table $(RECORD_TABLES)/iq_mismatch.txt iq_mismatch
 
 record_iq_crossing: generated sar
-	$(IQ_RECORD) -out $(RECORD_OUT)/iq_crossing -table $(RECORD_TABLES)/iq_crossing.txt iq_crossing
+	$(IQ_RECORD) -values $(IQ_GAIN_RF_GHZ) -out $(RECORD_OUT)/iq_crossing -table $(RECORD_TABLES)/iq_crossing.txt iq_crossing

@@ -86,6 +86,34 @@ test crossing-netlist-unknown {a stand-in for a cell that has no schematic fails
     file delete -force $project
 } -returnCodes error -match glob -result {cell nokit has no schematic in *}
 
+test crossing-param {a parameter takes the place of the bench's own .param line} -setup {
+    set project [file join [temporaryDirectory] swept]
+    file mkdir [file join $project cells]
+    write swept/cells/one.spice ".subckt one a b\n.ends one\n"
+    set bench [write swept/deck.sp "title\n.param rf_ghz = 10\n.param lo_dbm = 0\n.end\n"]
+} -body {
+    set text [crossing::body $bench $project {} [crossing::params rf_ghz=8]]
+    list [regexp -all -line {^\.param rf_ghz = 8$} $text] [regexp -all -line {^\.param rf_ghz = 10$} $text] \
+        [regexp -all -line {^\.param lo_dbm = 0$} $text]
+} -cleanup {
+    file delete -force $project
+} -result {1 0 1}
+
+test crossing-param-absent {a parameter that the bench does not set fails} -setup {
+    set project [file join [temporaryDirectory] unswept]
+    file mkdir [file join $project cells]
+    write unswept/cells/one.spice ".subckt one a b\n.ends one\n"
+    set bench [write unswept/deck.sp "title\n.param rf_ghz = 10\n.end\n"]
+} -body {
+    crossing::body $bench $project {} [crossing::params lo_ghz=9.9]
+} -cleanup {
+    file delete -force $project
+} -returnCodes error -match glob -result {bench * has no .param lo_ghz to set}
+
+test crossing-param-garbled {a parameter that is not NAME=VALUE with a number fails} -body {
+    list [catch {crossing::params rf_ghz} one] $one [catch {crossing::params rf_ghz=8GHz} two] $two
+} -result {1 {parameter 'rf_ghz' is not NAME=VALUE} 1 {parameter rf_ghz takes a number, not 8GHz}}
+
 test crossing-no-title {a bench that starts with an empty line has lost its title and fails} -body {
     crossing::body [write untitled.sp "\nr1 a 0 1k\n.end\n"] [temporaryDirectory]
 } -cleanup {

@@ -41,8 +41,9 @@ proc crossing::header {mos passives temp vdd vlogic} {
 # the bench body, with every $ROOT and $PDK_ROOT resolved and every included .inc of
 # the project inlined, since ngspice expands neither inside a file it includes
 # netlists maps a cell to a netlist that stands in for its schematic, such as its
-# extracted layout
-proc crossing::body {bench root {netlists {}}} {
+# extracted layout; params maps a parameter of the bench's own .param lines to the value
+# that the run takes in its place
+proc crossing::body {bench root {netlists {}} {params {}}} {
     set channel [open $bench r]
     set lines [split [read $channel] \n]
     close $channel
@@ -66,8 +67,14 @@ proc crossing::body {bench root {netlists {}}} {
         lappend body ".include $cell"
     }
     lappend body ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    set replaced {}
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+\$ROOT/cells/} $line] || [regexp {^\.include\s+\$PDK_ROOT/} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name] && [dict exists $params $name]} {
+            lappend body ".param $name = [dict get $params $name]"
+            lappend replaced $name
             continue
         }
         if {[regexp {^\.include\s+\$ROOT/(\S+\.inc)\s*$} $line -> name]} {
@@ -79,18 +86,38 @@ proc crossing::body {bench root {netlists {}}} {
         }
         lappend body [Resolve $line $root]
     }
+    foreach name [dict keys $params] {
+        if {$name ni $replaced} {
+            error "bench $bench has no .param $name to set"
+        }
+    }
     return [join $body \n]
+}
+
+# NAME=VALUE pairs, comma-separated, each value a number
+proc crossing::params {text} {
+    set params {}
+    foreach pair [split $text ,] {
+        if {![regexp {^(\w+)=(.+)$} [string trim $pair] -> name value]} {
+            error "parameter '$pair' is not NAME=VALUE"
+        }
+        if {![string is double -strict $value]} {
+            error "parameter $name takes a number, not $value"
+        }
+        dict set params $name $value
+    }
+    return $params
 }
 
 proc crossing::Resolve {text root} {
     string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $text
 }
 
-proc crossing::run {bench out header root {netlists {}} {post {}}} {
+proc crossing::run {bench out header root {netlists {}} {post {}} {params {}}} {
     file mkdir $out
     set deck [file join $out run.sp]
     set channel [open $deck w]
-    set body [split [body $bench $root $netlists] \n]
+    set body [split [body $bench $root $netlists $params] \n]
     puts $channel [join [linsert $body 1 $header] \n]
     close $channel
 
@@ -129,9 +156,10 @@ if {[info script] eq $::argv0} {
         {out.arg "" "run folder"}
         {netlist.arg "" "CELL=PATH, a netlist that stands in for the cell's schematic"}
         {post.arg "" "the bench's post script, a Tcl file"}
+        {param.arg "" "NAME=VALUE\[,NAME=VALUE\], values for the bench's own .param lines"}
     }
     set usage "tclsh tools/crossing.tcl -mos ss -passives bcs -temp -40 -vdd 2.375 -vlogic 1.14\
-        -bench DECK -out FOLDER \[-netlist CELL=PATH\] \[-post SCRIPT\]"
+        -bench DECK -out FOLDER \[-netlist CELL=PATH\] \[-post SCRIPT\] \[-param NAME=VALUE\]"
     if {[catch {array set option [cmdline::getoptions ::argv $options $usage]} message]} {
         puts stderr $message
         exit 2
@@ -154,8 +182,9 @@ if {[info script] eq $::argv0} {
     if {[catch {
         set header [crossing::header $option(mos) $option(passives) $option(temp) $option(vdd) $option(vlogic)]
         set post [expr {$option(post) eq "" ? "" : [file normalize $option(post)]}]
+        set params [expr {$option(param) eq "" ? {} : [crossing::params $option(param)]}]
         set figures [crossing::run [file normalize $option(bench)] [file normalize $option(out)] \
-            $header $root $netlists $post]
+            $header $root $netlists $post $params]
     } message]} {
         puts stderr "crossing: $message"
         exit 1

@@ -925,7 +925,7 @@ proc records::calibration_mc {corner count seed offset_mean offset_sigma compara
 
 # the IQ pair's conversion at the crossings of passives against transistors, as plain
 # decks through tools/crossing.tcl, one row a crossing
-proc records::crossing_runs {out table} {
+proc records::crossing_runs {out table {values {}}} {
     variable root
     variable crossings
     variable crossing_figures
@@ -934,36 +934,46 @@ proc records::crossing_runs {out table} {
     set rows {}
     set failures {}
     set commands {}
+    # one run a crossing at the bench's own RF, or one a crossing and RF of the sweep
+    set points [expr {[llength $values] ? $values : {{}}}]
     foreach name [dict keys $crossings] {
-        set command [list tclsh tools/crossing.tcl {*}[dict get $crossings $name] \
-            -bench benches/iq_conversion.sp -post benches/post/iq_conversion.tcl \
-            -out [file join $out $name]]
-        lappend commands [join $command " "]
-        file mkdir [file join $root $out]
-        set run_started [clock seconds]
-        if {[catch {
-            set text [run_command [file join $root $out $name.log] $command]
-            set figures [deck::figures $text]
-            set found [lmap figure $crossing_figures {
-                if {![dict exists $figures $figure]} {
-                    error "the run printed no $figure"
-                }
-                dict get $figures $figure
-            }]
-        } message]} {
-            lappend failures "$name: $message"
-            lappend rows [list $name {*}[lrepeat [llength $crossing_figures] -] - failed]
-            continue
+        foreach value $points {
+            set folder [expr {$value eq "" ? $name : "${name}_rf_ghz_$value"}]
+            set command [list tclsh tools/crossing.tcl {*}[dict get $crossings $name] \
+                -bench benches/iq_conversion.sp -post benches/post/iq_conversion.tcl \
+                -out [file join $out $folder]]
+            if {$value ne ""} {
+                lappend command -param rf_ghz=$value
+            }
+            lappend commands [join $command " "]
+            set key [expr {$value eq "" ? [list $name] : [list $name $value]}]
+            file mkdir [file join $root $out]
+            set run_started [clock seconds]
+            if {[catch {
+                set text [run_command [file join $root $out $folder.log] $command]
+                set figures [deck::figures $text]
+                set found [lmap figure $crossing_figures {
+                    if {![dict exists $figures $figure]} {
+                        error "the run printed no $figure"
+                    }
+                    dict get $figures $figure
+                }]
+            } message]} {
+                lappend failures "$folder: $message"
+                lappend rows [list {*}$key {*}[lrepeat [llength $crossing_figures] -] - failed]
+                continue
+            }
+            set minutes [format %.1f [expr {([clock seconds] - $run_started) / 60.0}]]
+            lappend rows [list {*}$key {*}$found $minutes ok]
         }
-        set minutes [format %.1f [expr {([clock seconds] - $run_started) / 60.0}]]
-        lappend rows [list $name {*}$found $minutes ok]
     }
     set header [dict create record iq_crossing command [join $commands "; "] \
         corner [join [dict keys $crossings] ", "] date $date \
         source "schematic (every block of bq_iq_downconverter as its schematic, plain decks with the kit's corner sections)"]
     dict set header wall_time "[format %.1f [expr {([clock seconds] - $started) / 60.0}]] min"
     dict set header status [expr {[llength $failures] ? "failed: [string map {\n " "} [join $failures {; }]]" : "complete"}]
-    records::write_table [file join $root $table] $header [list crossing {*}$crossing_figures run_min status] $rows
+    set columns [expr {[llength $values] ? [list crossing rf_ghz] : [list crossing]}]
+    records::write_table [file join $root $table] $header [list {*}$columns {*}$crossing_figures run_min status] $rows
     return $failures
 }
 
@@ -1019,7 +1029,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                     {*}$spread $option(comparator) $option(limit) $option(out) $option(table)]
             }
             iq_crossing {
-                set failures [records::crossing_runs $option(out) $option(table)]
+                set failures [records::crossing_runs $option(out) $option(table) $values]
             }
             default {
                 set failures [records::transistors $kind $corners $values $option(jobs) $option(out) $option(table)]
