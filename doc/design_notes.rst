@@ -388,6 +388,60 @@ The input transfer is now fitted to the collector current of the input pair and 
 together, which brings every level within 0.83 dB (``doc/model.rst``, Fits of the
 input stage).
 
+Matching of the two paths
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first IQ core read, over 20 mismatch samples at typical, image rejection below 30 dB
+in 4 and supply current above 16 mA in 5 (``doc/records/iq_mismatch.txt`` of commit
+35d48c2). The contributors to each spread were found by giving one group of devices its
+mismatch at a time (``tools/mismatch_groups.tcl``; ``doc/records/contributors_balance.txt``,
+``contributors_quadrature.txt`` and ``contributors_supply.txt``, each before and after).
+
+*Two CB units on one sink.* The kit gives every npn13G2 instance a 10% area factor
+whatever its Nx, and the two CB units of a side shared one emitter node and one sink, so
+their split followed the log area ratio across about 117 ohm. With only the CB units
+mismatched the gain of Q against I ahead of the switching read 0.37 dB rms, and 1.18 dB
+at worst with every device mismatched (``iq_balance``, 10 samples at typical). Fix: each
+unit its own coupling capacitor from the coupler and its own sink, then two instances a
+unit with their own 98 ohm strips, which read 0.07 dB rms and 0.12 dB at worst.
+
+*One large sink a unit behind a 37 ohm strip.* The first DC-isolated split gave each unit
+one sink of twice the width behind the shared strip. Its drain capacitance behind the
+strip turned the emitter-resistance mismatch into a phase difference between the I and Q
+RF currents, 0.54 dB and 0.54 degrees at worst over 10 samples. Fix: a sink for each of
+the unit's two instances, each half the width, behind its own strip.
+
+*A sink at the unit's input node.* Placing the unit's sink at its input node, ahead of the
+strips, doubled the node capacitance that S11 sees. The sinks moved behind the strips,
+which leaves 33 to 38 fF a side on the node (``iq_match``, node_*_ff).
+
+*Quad bases loading the polyphase unequally.* With mismatch, the first polyphase (last
+stage 390 ohm and 25 fF) read up to 1.24 degrees over 10 samples at typical, the quad
+devices' area factor alone 0.15 degree of standard deviation (``iq_quadrature`` with
+``tools/mismatch_groups.tcl``). Fix: the last stage takes the lowest pole, 6.8 GHz, with
+54 fF capacitors of twice the bases' load, the first stage falls to 153 ohm to keep the
+drive, and the worst of 10 samples fell to 0.94 degrees in the same kind of run, 0.67 to
+0.69 degrees on CI's samples. The LO port's return loss fell from 9.7 to 8.4 dB over the
+LO band. The quad devices still set most of the spread; the LO amplifiers of the next
+step stand between the polyphase and the bases.
+
+*A single PTAT instance and a 4 µm reference.* With the PTAT core's mismatch alone the
+followers' current spread by 4.2% (standard deviation), the reference diode's by 1.1% and
+the mirrors' by 0.5%, 6.0% in all (``iq_supply`` with ``tools/mismatch_groups.tcl``). The
+NMOS pair that holds the two collectors added nothing measurable, since its offset moves
+only the Vce of the eight-unit side. Fix: eight units at four times the current against 32
+(16 times the density, about 74 mV of ΔVbe), the reference diode of four 4 µm fingers at
+four times the current, every mirror at L = 1 µm, which read 1.0% in all.
+
+*PTAT resistor set at 27 C.* With the resistor set for 50 µA at 27 C, the core of small
+units ran low at slow_cold, where the CB units' input resistance binds. The resistor
+(1.47 kohm) sets the core 0.5% above 50 µA at 27 C; the single converter's S11 then read
+-12.66 dB at slow_cold (``signoff sim signoff/buckle_quad.toml input_match``).
+
+*Supply bench over the idle logic.* The first supply bench fed the benches' idle logic
+from the IP's logic rail, so the row counted a stand-in for the SAR. The idle logic now
+has a rail of its own.
+
 Model over the whole drive
 --------------------------
 

@@ -9,7 +9,7 @@ which gave R14 to R18, and a reading of the plan revised for them gave R19 to R2
 crossing run gave R23. The signed-off converter was then read again, its whole CI was
 run on a clean clone, and its README was followed on a clean clone, which gave R24 to
 R26, and the plan of the IQ pair was read by a reviewer who had no part in it, which
-gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and R32. The last column names the test or run that covers the finding now.
+gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and R32. The landed IQ pair was then read as netlists, benches and records by a reviewer who had no part in it and run outside CI with other seeds, which gave R33 to R38, and a reading of the revised plan gave R39 to R44. R36 and R41 are the LO drive's, which the LO amplifiers of the next step take up, and R44 is the drawn IQ core's; those three stay open here. The last column names the test or run that covers the finding now.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and
      - Two follower pairs at 4 mA a side put the IQ pair at about 18.3 mA, over the
        specification's 16 mA.
      - serious
-     - The IQ pair's followers run at 3.2 mA a side (``bq_iq_buffer``).
+     - The IQ pair's followers run at 3.0 mA a side (``bq_iq_buffer``), 3.2 in the first IQ pair.
      - The row iq_supply.
    * - R30
      - Eight CB units of 0.25 mA would give 54.9 ohm of input resistance at slow_cold and
@@ -249,21 +249,109 @@ gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and
        collectors of one unit a side to each quad.
      - The row iq_s11.
    * - R31
-     - In 20 mismatch samples at typical the IQ pair's image rejection falls below 30 dB in
-       4, worst 27.43 dB with a gain ratio of 0.74 dB between the paths, while the two
-       samples of the iq_irr row read 34.4 dB and more. With both quads held, an .ac
-       reads the RF current's split between the I and Q loads at -0.39 to +0.73 dB over
-       6 samples, so the mismatch lies in the CB units and loads, ahead of the switching.
+     - In 20 mismatch samples at typical the first IQ pair's image rejection fell below
+       30 dB in 4, worst 27.43 dB with a gain ratio of 0.74 dB between the paths, while
+       the two samples of the iq_irr row read 34.4 dB and more.
      - serious
-     - None yet. The split follows each CB unit's Vbe against only 37 ohm of
-       degeneration, which the signed-off emitter network fixes (R30). Open in
-       ``signoff/pending``.
-     - ``make record_iq_mismatch`` (``doc/records/iq_mismatch.txt``).
+     - The paths' split is matched by design (R34, R39, R43), and the 20-sample records
+       run at all three corners.
+     - ``make record_iq_mismatch`` (``doc/records/iq_mismatch.txt``, 60 samples), and
+       iq_balance and iq_balance_phase with 10 samples a corner in CI.
    * - R32
-     - In the same 20 samples the IQ pair's supply current spreads from 13.38 to
-       17.42 mA at typical, above the specification's 16 mA in 5, while the two samples
-       of the iq_supply row read at most 15.20 mA.
+     - In the same 20 samples the supply current spread from 13.38 to 17.42 mA at
+       typical, above 16 mA in 5, while the two samples of the iq_supply row read at most
+       15.20 mA.
      - serious
-     - None yet. The followers' sinks, about 12.8 mA of the total, copy the one PTAT
-       reference, whose mismatch is the likely cause. Open in ``signoff/pending``.
-     - ``make record_iq_mismatch`` (``doc/records/iq_mismatch.txt``).
+     - The PTAT core and the reference are matched by design (R35, R40), and the supply
+       comes from a short bench with 10 samples (R42).
+     - The rows iq_supply (10 samples) and iq_supply_nominal, and ``make
+       record_iq_mismatch``.
+   * - R33
+     - The image rejection was read against whichever sideband the pair gave, so a pair
+       with ``loqp`` and ``loqn`` crossed, or ``ifqp`` and ``ifqn`` crossed, read the
+       same 34 to 60 dB and passed every row.
+     - serious
+     - Gain ratio, phase error and image rejection are read against the fixed
+       upper-sideband relation (Q lags I by 90 degrees at the IF), and the polyphase's
+       error against Q leading I at the quad bases (``tools/measure.tcl``).
+     - ``tests/iq.test`` (a swapped pair, the RF below the LO, crossed LO bases and
+       swapped IF outputs read near 180 degrees and below 0 dB; the 1 degree and 0.1 dB
+       known answers read 41.2 and 44.8 dB), and the planted fault
+       ``tests/faults/polyphase_crossed_outputs.patch``, which fails iq_quadrature.
+   * - R34
+     - The two CB units of a side shared one sink, so the I/Q split followed their area
+       factor across about 117 ohm: 0.37 dB rms with the CB units' mismatch alone.
+     - serious
+     - Each unit has its own coupling capacitor and its own sinks, and is two instances,
+       each with its own 98 ohm strip and sink (``bq_iq_core``).
+     - iq_balance, 3 corners × 10 samples, and ``doc/records/contributors_balance.txt``.
+   * - R35
+     - The supply current's spread came from a single-instance PTAT diode against eight
+       and a 4 µm reference diode.
+     - serious
+     - Eight PTAT units at four times the current against 32, a reference diode of four
+       fingers at four times the current, a larger holding pair (``bq_bias``).
+     - iq_supply with 10 samples at typical, ``doc/records/contributors_supply.txt``,
+       and the single converter's rows on the shared bias.
+   * - R36
+     - The LO drive at the IQ quads is short by about 3 dB: the gain falls 2.96 dB from 0
+       to -6 dBm of LO at typical.
+     - serious
+     - Open: the LO drive's, for the LO amplifiers of the next step.
+     - The IQ record of gain against LO drive (``doc/records/iq_lo.txt``).
+   * - R37
+     - With mismatch the polyphase's quadrature error exceeded 1 degree at slow_cold,
+       while CI ran the row at nominal only and from 8 GHz.
+     - serious
+     - The row runs 3 corners × 10 samples from 7.9 to 12 GHz, and the last stage takes
+       the lowest pole with capacitors of twice the bases' load.
+     - iq_quadrature, and ``doc/records/contributors_quadrature.txt``.
+   * - R38
+     - Two samples a corner could not see failures of a few percent.
+     - moderate
+     - The cheap rows carry 10 samples a corner, and 20-sample chain records stand at
+       every corner.
+     - The IQ configuration (iq_balance, iq_balance_phase, iq_quadrature, iq_s11,
+       iq_supply) and ``make record_iq_mismatch``.
+   * - R39
+     - A sink per CB unit does not isolate the units while their strips meet at one
+       AC-coupled input node.
+     - serious
+     - Each unit has its own coupling capacitor from the coupler's output
+       (``bq_iq_downconverter``), so that no DC path joins two units.
+     - iq_balance, and ``doc/records/contributors_balance.txt``.
+   * - R40
+     - A long reference diode would move every sink, and the PTAT's holding pair was
+       thought to add 4%.
+     - serious
+     - Every mirror at L = 1 µm, the reference matched by more fingers at a higher
+       current. The holding pair was enlarged; its mismatch alone read no measurable
+       spread, since its offset moves only one side's Vce.
+     - iq_supply, ``doc/records/contributors_supply.txt``, and the single converter's
+       s11, sink_margin and startup rows.
+   * - R41
+     - A higher LO termination cannot restore the drive, and an LO amplifier needs current
+       from the followers.
+     - serious
+     - Open: the LO drive's, for the LO amplifiers of the next step. The followers already
+       run at 3.0 mA a side.
+     - Not yet covered.
+   * - R42
+     - A supply row on the conversion bench would break the time budget.
+     - serious
+     - ``benches/iq_supply.sp``: a transient of 1.22 ns after the operating point with both
+       quads switching at 9.9 GHz.
+     - The IQ configuration's core-minutes in the README.
+   * - R43
+     - A shunt capacitance behind each unit's strip turns emitter-resistance mismatch into
+       an RF phase difference that no row read.
+     - serious
+     - iq_balance reads the complex ratio from 8 to 12 GHz with a phase row beside the
+       gain row, and each instance's sink is small.
+     - iq_balance_phase, 3 corners × 10 samples.
+   * - R44
+     - ABBA/BAAB is not a common centroid for p against n, and one-instance quad devices
+       cannot share one.
+     - moderate
+     - Open: the drawn IQ core's, not drawn yet.
+     - Not yet covered.

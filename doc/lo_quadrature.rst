@@ -33,7 +33,9 @@ amplitude than at 10 GHz.
      - 90 and 270 degrees
      - Q quad bases
 
-Q leads I, so the bench reads sideband +1.
+Q leads I by 90 degrees at the quad bases, so Q lags I by 90 degrees at the IF for the
+wanted upper sideband (RF above the LO). The bench reads the error against that fixed
+sign: a polyphase with its Q outputs crossed reads about 180 degrees, not 0.
 
 Values
 ------
@@ -46,17 +48,17 @@ Values
      - capacitor
      - pole
    * - 1
-     - rppd 4 x 3.9 um, 270 ohm
-     - cap_cmim 7.5 x 7.5 um, 86 fF
-     - 6.9 GHz
+     - rppd 3.4 x 1.74 um, 153 ohm
+     - cap_cmim 7.15 x 7.15 um, 78 fF
+     - 13.4 GHz
    * - 2
-     - rppd 4 x 3.9 um, 270 ohm
-     - cap_cmim 6 x 6 um, 55 fF
-     - 10.7 GHz
+     - rppd 3.9 x 3.44 um, 246 ohm
+     - cap_cmim 6.7 x 6.7 um, 68 fF
+     - 9.4 GHz
    * - 3
-     - rppd 4 x 5.75 um, 390 ohm
-     - cap_cmim 4 x 4 um, 25 fF
-     - 16.6 GHz
+     - rppd 3.4 x 5.4 um, 431 ohm
+     - cap_cmim 5.95 x 5.95 um, 54 fF
+     - 6.8 GHz
 
 The resistors are rppd because its sheet resistance moves by 170 ppm/K against 3100
 ppm/K for rsil. With the kit's res and cap corners the RC product of rppd and cap_cmim
@@ -66,21 +68,23 @@ so three stages are used.
 
 The poles were placed with the quads' load included. Each output node carries two
 npn13G2 bases and the 10 fF wire estimate of the IQ down-converter, and each inner node
-carries a 3 fF wire and bottom-plate estimate. The last stage is raised to 390 ohm so
-that it loads the second stage less. Lower
-resistances in the first stage give more drive at the bases but load the 50 ohm
-termination further, so the first stage sets the balance between base drive and LO
-return loss.
+carries a 3 fF wire and bottom-plate estimate. The kit gives each quad device a 10% area
+factor, which loads the outputs unequally through the base capacitance, about 0.7 fF
+rms an output by estimate. The last stage therefore takes the lowest pole,
+with capacitors of twice the bases' load, so that a given base mismatch moves its phase
+less. The first stage is low in resistance to keep the drive at the bases, at the cost
+of about 1.3 dB of LO return loss against the first design.
 
 Results
 -------
 
 Every figure comes from the schematic of the whole ``bq_iq_downconverter``, with the
 logic inputs held by standard cells and the LO driven through 50 ohm a side at 0 dBm
-available. The quadrature error is the worst magnitude from 8 to 12 GHz, and the IRR
-bound is the image rejection of an ideal 90 degree combiner after the worst ratio and
-the worst error. The base amplitude is the lesser differential amplitude of the two
-quads.
+available. The quadrature error is the worst magnitude from 7.9 to 12 GHz against Q
+leading I by 90 degrees, and the IRR bound is the image rejection of an ideal 90 degree
+combiner after the worst ratio and the worst error. The base amplitude is the lesser
+differential amplitude of the two quads; the return loss is the worst over the LO band,
+7.9 to 11.9 GHz. The nominal columns are without mismatch, commit 67cb1ac.
 
 .. list-table::
    :header-rows: 1
@@ -92,84 +96,91 @@ quads.
      - ss_bcs
      - ff_wcs
    * - quadrature error, degrees
-     - 0.452
-     - 0.439
-     - 0.451
-     - 0.452
-     - 0.433
+     - 0.215
+     - 0.292
+     - 0.191
+     - 0.230
+     - 0.323
    * - at, GHz
-     - 8.3
      - 11.5
-     - 10.1
-     - 10.2
-     - 11.3
+     - 12
+     - 9.5
+     - 7.9
+     - 12
    * - amplitude ratio Q to I, dB
-     - 0.0004
+     - 0.0002
      - 0.0005
+     - 0.0006
      - 0.0007
-     - 0.0008
      - 0.0005
    * - IRR bound, dB
-     - 48.1
-     - 48.3
-     - 48.1
-     - 48.1
-     - 48.5
-   * - LO return loss, worst 8 to 12 GHz, dB
-     - 9.71
-     - 9.43
-     - 9.64
-     - 8.09
-     - 10.50
+     - 54.5
+     - 51.9
+     - 55.6
+     - 54.0
+     - 51.0
+   * - LO return loss, worst 7.9 to 11.9 GHz, dB
+     - 8.46
+     - 8.26
+     - 8.41
+     - 7.30
+     - 9.02
    * - base amplitude at 9.9 GHz, V
-     - 0.169
-     - 0.161
-     - 0.174
-     - 0.148
-     - 0.183
+     - 0.170
+     - 0.163
+     - 0.175
+     - 0.149
+     - 0.185
    * - base amplitude at 1 GHz, V
-     - 0.273
-     - 0.256
-     - 0.277
-     - 0.213
-     - 0.313
+     - 0.267
+     - 0.250
+     - 0.271
+     - 0.209
+     - 0.305
    * - base drop below locm, mV
-     - 0.66
-     - 0.54
-     - 0.57
-     - 0.18
-     - 1.70
-   * - run time, s
-     - 5.0
-     - 8.4
-     - 9.3
-     - 5.2
-     - 12.7
+     - 0.60
+     - 0.49
+     - 0.52
+     - 0.17
+     - 1.56
 
 The corners were run with ``signoff sim signoff/bq_iq.toml iq_quadrature --corner
-CORNER``. The crossings of passives against transistors were run with ``tclsh
-tools/crossing.tcl -mos ss -passives bcs -temp -40 -vdd 2.375 -vlogic 1.14 -bench
-benches/iq_quadrature.sp -post benches/post/iq_quadrature.tcl -out FOLDER`` and with
-``-mos ff -passives wcs -temp 85 -vdd 2.625 -vlogic 1.26`` in place of the first five
-options.
+CORNER --samples 0``. The crossings of passives against transistors were run with
+``tclsh tools/crossing.tcl -mos ss -passives bcs -temp -40 -vdd 2.375 -vlogic 1.14
+-bench benches/iq_quadrature.sp -post benches/post/iq_quadrature.tcl -out FOLDER`` and
+with ``-mos ff -passives wcs -temp 85 -vdd 2.625 -vlogic 1.26`` in place of the first
+five options.
 
-The amplitude ratio stays near zero because the ladder and its load are symmetric. The
-return loss is lowest at ss_bcs, where the rsil termination itself falls to about 34
-ohm a side with its corner and temperature coefficient.
+With mismatch, the row's 10 samples a corner (``signoff sim signoff/bq_iq.toml
+iq_quadrature --corner CORNER``, the seeds that CI uses) read 0.19 to 0.67 degrees at
+typical, 0.28 to 0.69 at slow_cold and 0.19 to 0.69 at fast_hot, all worst in sample 5,
+with an amplitude ratio of at most 0.11 dB. The same design with other seeds read up to
+0.94 degrees at typical (``doc/records/contributors_quadrature.txt``, the row all), so
+the margin to 1 degree is smaller than CI's samples show. Giving one group of devices
+its mismatch at a time, the quad devices set a standard deviation of 0.12 degree of the
+worst error, the polyphase resistors 0.07 and the polyphase capacitors 0.02; the first
+design read 0.15, 0.05 and 0.05, and 1.24 degrees at worst over 10 samples. The LO
+amplifiers of the next step stand between the polyphase and the bases and take the
+bases' mismatch off the ladder.
+
+The amplitude ratio stays near zero without mismatch because the ladder and its load
+are symmetric. The return loss is lowest at ss_bcs, where the rsil termination itself
+falls to about 34 ohm a side with its corner and temperature coefficient.
 
 LO drive
 --------
 
-At 0 dBm and 9.9 GHz a 4 ns transient of the IQ pair at slow_cold (the deck
-``iq_quadrature`` with sine sources in place of its ac sources) gives 0.164 V of
-differential amplitude at the quad bases, close to the 0.161 V of the .ac. The
-conversion deck of the single converter at slow_cold, with ``lobp`` and ``lobn`` saved
-and its extracted core, gives 0.418 V there, which is 8.1 dB more. The single converter's conversion bench at slow_cold reads 8.91 dB of gain at 0
-dBm and 8.39 dB at -8.15 dBm (``signoff sim signoff/buckle_quad.toml conversion
---corner slow_cold --at lo_dbm=-8.15``), so the drive left after the polyphase costs
-about 0.5 dB of conversion gain. An LO amplifier between the polyphase and the quads is
-not needed. The cost rests on the single converter's quads, which run at twice the
-current of each IQ quad.
+With the first polyphase, at 0 dBm and 9.9 GHz a 4 ns transient of the IQ pair at
+slow_cold (the deck ``iq_quadrature`` with sine sources in place of its ac sources) gave
+0.164 V of differential amplitude at the quad bases, close to the 0.161 V of the .ac,
+and the single converter's extracted core 0.418 V, 8.1 dB more. The single converter's
+gain falls only 0.5 dB for that much less drive, which first suggested that the IQ
+quads needed no LO amplifier. The IQ pair's own record of gain against LO drive
+(``doc/records/iq_lo.txt``) shows the opposite: its gain still grows with drive, since
+each IQ quad runs at half the single converter's current, and falls about 3 dB from 0
+to -6 dBm. The present polyphase leaves 0.163 to 0.175 V at the corners, about the same.
+The LO drive stays open (design review R36 and R41) for an LO amplifier between the
+polyphase and each quad.
 
 Failures met
 ------------
@@ -199,6 +210,12 @@ Failures met
      - ``tools/crossing.tcl`` needs at least one figure from the deck itself, and every
        figure came from the post script
      - the deck prints the quad bases' common mode and its drop below ``locm``
+   * - up to 1.24 degrees over 10 mismatch samples at typical with the 390 ohm, 25 fF
+       last stage, against 0.45 without mismatch
+     - the quad devices' 10% area factor loads the last stage unequally through the
+       base capacitance
+     - the last stage at the lowest pole (6.8 GHz) with 54 fF capacitors, the first
+       stage at 153 ohm for the drive; 0.67 to 0.69 degrees at worst on CI's samples
 
 Planted fault
 -------------
