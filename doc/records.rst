@@ -6,12 +6,19 @@ corner, loses less than 0.4 dB when the LO drive falls from 0 to -6 dBm, and kee
 delta-port S11 at -12.7 dB or better across the band. Its IIP3 on the transistors is
 -1.05 dBm at typical, 0.21 dB below the model's, and the model's calibration leaves at
 most 2.84 mV of IF offset in 1,000 samples. The IQ pair keeps its image rejection at
-48.4 dB or more from 8 to 12 GHz at every corner without mismatch, but falls below 30 dB
-in 4 of 20 mismatch samples at typical. These sweeps are too long for CI. Each is a make
+52.7 dB or more from 8 to 12 GHz at every corner and 51.7 dB or more at both passive
+crossings without mismatch, and at 34.5 dB or more in each of 60 mismatch samples over the three corners. These sweeps are too long for CI. Each is a make
 target of ``mk/records.mk`` that writes a table under ``doc/records/``, whose head gives
 the command, corner, date and source of its runs, and a failed run stays in the table
 as failed and makes the target exit non-zero. Every record below completed without a
-failed run.
+failed run. The tables of ``iq_gain_rf.txt`` and ``iq_mismatch.txt`` were written from
+their finished run folders by the record library after its table step had stopped on a
+fault of its own (the loop over run folders overwrote the run's result; mended, with a
+test of a whole record in ``tests/records_runs.test``); their runs were not repeated, and
+their wall times are those of the runs. The single converter's records were made before
+the shared bias gained its PTAT core of many units (commit 67cb1ac), which moved its
+supply current from 10.25 to 10.60 mA at typical and its gain by 0.01 dB; its CI rows were
+run again on the new bias.
 
 "Extracted core" means that ``bq_core`` was simulated as its extracted layout
 (capacitance only) and every other block as its schematic, which is what ``signoff sim``
@@ -107,29 +114,29 @@ fixed seed.
      - ``signoff sim signoff/bq_iq.toml iq_conversion --at rf_ghz=8,9,10,11,12 -j 2``
      - typical, slow_cold, fast_hot
      - schematic
-     - 2026-12-23 23:41
-     - least IRR 48.4 dB (slow_cold, 11 and 12 GHz), least gain 7.35 dB
+     - 2026-12-24 06:46
+     - least IRR 52.7 dB (slow_cold, 12 GHz), least gain 7.84 dB
    * - ``iq_lo.txt``
      - ``record_iq_lo``
      - ``signoff sim signoff/bq_iq.toml iq_conversion --at lo_dbm=-6,-4.5,-3,-1.5,0,1.5,3 -j 2``
      - typical
      - schematic
-     - 2026-12-23 23:41
-     - IRR 55.9 to 57.1 dB, gain 6.04 dB at -6 dBm
+     - 2026-12-24 07:31
+     - IRR 59.4 to 61.9 dB, gain 6.35 dB at -6 dBm
    * - ``iq_mismatch.txt``
      - ``record_iq_mismatch``
-     - ``signoff sim signoff/bq_iq.toml iq_chain --samples 20 -j 5``
-     - typical
+     - ``signoff sim signoff/bq_iq.toml iq_chain --samples 20 -j 6``
+     - typical, slow_cold, fast_hot
      - schematic
-     - 2026-12-23 23:41
-     - IRR 27.43 to 59.60 dB, 4 of 20 samples below 30 dB
+     - 2026-12-24 06:42
+     - IRR 34.49 to 71.24 dB over 60 samples, supply 14.11 to 15.00 mA at typical
    * - ``iq_crossing.txt``
      - ``record_iq_crossing``
-     - ``tools/crossing.tcl`` with ``benches/iq_conversion.sp``, ss against bcs and ff against wcs
+     - ``tools/crossing.tcl`` with ``benches/iq_conversion.sp`` and ``-param rf_ghz=8`` to 12, ss against bcs and ff against wcs
      - ss_bcs, ff_wcs
      - schematic
-     - 2026-12-23 23:53
-     - IRR 48.7 and 51.4 dB
+     - 2026-12-24 07:38
+     - least IRR 51.7 dB (ff_wcs, 12 GHz), least gain 7.37 dB (ss_bcs, 12 GHz)
 
 ``make records`` runs the transistor records of the single converter, ``make
 model_records`` those on the model and ``make iq_records`` those of the IQ pair, all
@@ -331,33 +338,41 @@ Q against I, and the image rejection of an ideal 90 degree combiner, as ``iq_cha
 does. It has no mismatch, so its image rejection is that of the polyphase and the two
 paths' nominal balance.
 
-Over 8 to 12 GHz the image rejection stays at 48.4 dB or more at every corner, with the
-two paths' gains within 0.002 dB of each other and the phase error within 0.44 degrees.
-The gain falls from 9.73 dB (fast_hot, 8 GHz) to 7.35 dB (slow_cold, 12 GHz).
+Over 8 to 12 GHz the image rejection stays at 52.7 dB or more at every corner, with the
+two paths' gains within 0.002 dB of each other and the phase error within 0.27 degrees.
+The gain falls from 9.90 dB (fast_hot, 8 GHz) to 7.84 dB (slow_cold, 12 GHz).
 
 .. image:: records_iq_irr_rf.png
 
 .. image:: records_iq_gain_rf.png
 
-Against LO drive at typical the image rejection moves only from 55.9 to 57.1 dB between
--6 and +3 dBm, but the gain falls from 9.46 dB at +3 dBm to 9.00 dB at 0 dBm and 6.04 dB
+Against LO drive at typical the image rejection moves only from 59.4 to 61.9 dB between
+-6 and +3 dBm, but the gain falls from 9.77 dB at +3 dBm to 9.31 dB at 0 dBm and 6.35 dB
 at -6 dBm, because the polyphase leaves the quads about 170 mV of differential drive at
-0 dBm. The single converter loses only 0.34 dB over the same fall.
+0 dBm. The single converter loses only 0.34 dB over the same fall. The LO drive is open
+(design review R36 and R41, ``signoff/pending``).
 
 .. image:: records_iq_irr_lo.png
 
-At the crossings of passives against transistors the image rejection is 48.7 dB (ss
-against bcs at -40 C and 2.375 V) and 51.4 dB (ff against wcs at 85 C and 2.625 V), and
-the lesser gain 7.44 and 9.69 dB.
+At the crossings of passives against transistors (ss against bcs at -40 C and 2.375 V,
+ff against wcs at 85 C and 2.625 V) the image rejection stays at 53.6 dB or more and
+51.7 dB or more from 8 to 12 GHz, least at 8 and 12 GHz, and the lesser gain falls to
+7.37 dB (ss_bcs, 12 GHz) and 9.71 dB (ff_wcs, 12 GHz).
 
-``record_iq_mismatch`` runs ``iq_chain`` at typical with 20 mismatch samples, each with
-its own calibration by both SARs at 1 GHz and its conversion at 9.9 GHz. The offset in
-operation stays at 2.05 mV or less and every sample's lesser gain at 8.44 dB or more, but
-the image rejection falls below the project's 30 dB in 4 samples, worst 27.43 dB, and the
-supply current exceeds the specification's 16 mA in 5, up to 17.42 mA (the record lists
-both as missed rows). Both findings are open (design review R31 and R32). The gain ratio
-of those samples, 0.49 to 0.74 dB, comes from the split of the RF current between the CB
-units of a side, since the split reads -0.39 to +0.73 dB with both quads held.
+``record_iq_mismatch`` runs ``iq_chain`` at each corner with 20 mismatch samples, each
+with its own calibration by both SARs at 1 GHz and its conversion at 9.9 GHz, on the
+matched paths. Every one of the 60 samples keeps the image rejection at 34.49 dB or more
+(typical 35.91, slow_cold 34.49, fast_hot 36.92 dB at worst, each in sample 11), with a
+gain ratio of at most 0.33 dB and a phase error of at most 0.46 degrees. The supply current
+at typical spreads from 14.11 to 15.00 mA (mean 14.56, standard deviation 0.24 mA),
+within 16 mA in every sample; at fast_hot it reads 17.06 to 18.09 mA, where the
+specification states no supply limit. The offset in operation stays at 2.85 mV or less,
+every sample's lesser gain at 7.93 dB or more, and every sample finishes calibration in
+at most 10 cycles. The first IQ pair read 27.43 dB and 17.42 mA at worst in 20 samples at
+typical (``doc/records/iq_mismatch.txt`` of commit 35d48c2). The contributors to each
+spread, one group of devices mismatched at a time, are in
+``doc/records/contributors_balance.txt``, ``contributors_quadrature.txt`` and
+``contributors_supply.txt``.
 
 .. image:: records_iq_irr_histogram.png
 
