@@ -107,7 +107,7 @@ the ninth. The code holds until the next reset. One code step moves ``ifp`` - ``
 Performance
 -----------
 
-Every figure below is from the whole ``.ci/run`` on a clean clone of commit 35d48c2 on
+Every figure below is from the whole ``.ci/run`` on a clean clone of commit a3febca on
 2026-12-24, with an empty HOME, which ended ``SIGNOFF PASS`` on
 ``signoff/bq_core.toml``, ``signoff/buckle_quad.toml`` and ``signoff/bq_iq.toml``. The worst figure over the
 corners (and mismatch samples, where the row has them) is given with the corner that
@@ -126,7 +126,7 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - from
    * - conversion gain, 10 GHz RF, 9.9 GHz LO
      - at least 6 dB
-     - 8.91 dB
+     - 8.90 dB
      - slow_cold
      - extracted core
    * - delta-port S11, 8 to 12 GHz
@@ -136,12 +136,12 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - LO-to-RF isolation, LO at 8, 10, 12 GHz, 3 samples
      - at least 30 dB
-     - 89.7 dB
+     - 95.9 dB
      - typical, LO 12 GHz, sample 1
      - extracted core
    * - supply current, both rails
      - at most 16 mA
-     - 10.25 mA
+     - 10.60 mA
      - typical
      - extracted core
    * - highest Vce of any npn13G2
@@ -151,8 +151,8 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - IF offset after calibration, 6 samples a corner
      - within 8 mV
-     - 2.15 mV (signed -0.76 to 2.15 mV)
-     - fast_hot, sample 2
+     - 1.92 mV (signed -1.31 to 1.92 mV)
+     - fast_hot, sample 3
      - extracted core
    * - cycles from reset release to done, 6 samples a corner
      - at most 10
@@ -161,12 +161,12 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - offset before trim (reported)
      - none
-     - 0.06 to 7.09 mV
+     - 0.06 to 8.52 mV
      - 18 samples, 6 a corner
      - extracted core
    * - whole circuit: supply ramp, reset, calibration, conversion gain
      - at least 6 dB
-     - 8.93 dB (10.34 dB at typical)
+     - 8.93 dB (10.36 dB at typical)
      - slow_cold
      - extracted core
    * - whole circuit: offset in operation
@@ -181,13 +181,13 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - input-pair tail current after a 1 or 100 us supply ramp
      - at least 0.5 mA
-     - 0.826 mA
+     - 0.825 mA
      - slow_cold, 1 us ramp
      - extracted core
    * - PTAT loop settling within 1% after a kick
      - at most 1000 ns
-     - 128 ns
-     - slow_cold
+     - 112 ns
+     - typical and slow_cold
      - extracted core
    * - tail sinks' margin above saturation
      - at least 0.1 V
@@ -196,7 +196,7 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - IIP3 at the delta port
      - at least -8 dBm (stretch -4 dBm)
-     - -2.04 dBm
+     - -2.05 dBm
      - slow_cold
      - model
    * - model gain against transistor gain
@@ -237,10 +237,10 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
 
 The drawn core alone (``signoff/bq_core.toml``, kind analog) passed DRC and LVS, and its
 rows were met on its extracted layout at every corner in the same run: input resistance
-of each emitter node 55.82 to 59.87 ohm (55 to 60), emitter-node capacitance at most
-66.7 fF (at most 80), and wiring mismatch within each matched pair at most 1.06 fF (at
+of each emitter node 55.66 to 59.89 ohm (55 to 60), emitter-node capacitance at most
+66.6 fF (at most 80), and wiring mismatch within each matched pair at most 1.06 fF (at
 most 2). All four planted faults were caught: the RF coupling-capacitor slip by s11
-(-1.56 dB), the LO coupling-capacitor slip by model_agreement (8.42 dB at fast_hot), the
+(-1.56 dB), the LO coupling-capacitor slip by model_agreement (8.45 dB at fast_hot), the
 SAR's kept bit on the wrong polarity by the SAR testbench (364 failures), and the
 degeneration strap by the core's LVS.
 
@@ -248,7 +248,8 @@ Curves
 ------
 
 The curves come from the records of ``doc/records.rst``, made outside CI by the make
-targets named there on 2026-12-23, and are drawn by ``tools/plot_records.tcl`` with
+targets named there on 2026-12-23, before the shared bias gained its PTAT core of many
+units (its supply rose 0.35 mA, its gain moved by 0.01 to 0.02 dB in CI), and are drawn by ``tools/plot_records.tcl`` with
 gnuplot. Each picture names its record and source at its foot.
 
 Gain against RF from 8 to 12 GHz, with the LO 100 MHz below, at the three corners
@@ -293,20 +294,25 @@ IQ down-converter
 -----------------
 
 ``bq_iq_downconverter`` is the image-rejecting variant for a low-IF receiver. It keeps
-the coupler, the bias, the emitter network and the tail sinks of ``bq_downconverter``, so
-its input match is that of the signed-off core, and sends the collectors of one CB unit a
-side to the I quad and of the other to the Q quad. Each path carries half the tail
-current into loads of twice the resistance (896 ohm a side), so its conversion gain is
-that of the single converter less the LO drive it loses. A three-stage polyphase of rppd
+the coupler and the bias of ``bq_downconverter``, whose PTAT core both variants share.
+Each side of the input has two CB units, one for each quad, and each unit has its own
+coupling capacitor from the coupler, so that no DC path joins two units. A unit is two
+npn13G2 instances at 0.25 mA, each with its own 98 ohm rsil strip and its own sink
+behind it, so that the kit's 10% area factor on each instance averages over two and
+acts only through the instance's own emitter resistance. The input resistance stays
+near the signed-off core's 55 to 60 ohm. Each path carries half the tail current into
+loads of twice the resistance (896 ohm a side). A three-stage polyphase of rppd
 resistors and cap_cmim capacitors drives the quads in quadrature from the LO port, with
 both inputs of each stage pair taken from one LO side so that both quads switch at the
-1 GHz calibration LO as well (``doc/lo_quadrature.rst``). Each path has its own 6-bit DAC
-with half the unit current, its own followers at 3.2 mA a side (``bq_iq_buffer``), its
-own comparator and level shifters, and its own SAR. ``rtl/bq_iq_sar.sv`` holds the two
-SARs on one clock and one reset and sets ``done`` when both are done.
+1 GHz calibration LO as well (``doc/lo_quadrature.rst``). Each path has its own 6-bit
+DAC with half the unit current, its own followers at 3.0 mA a side (``bq_iq_buffer``),
+its own comparator and level shifters, and its own SAR. ``rtl/bq_iq_sar.sv`` holds the
+two SARs on one clock and one reset and sets ``done`` when both are done.
 
 The wanted sideband is the upper one (RF above the LO), for which ``ifqp`` - ``ifqn``
-lags ``ifip`` - ``ifin`` by 90 degrees. The chip's combiner shifts one output by 90
+lags ``ifip`` - ``ifin`` by 90 degrees, and every figure below is read against that
+fixed relation: a pair with I and Q crossed reads a phase error near 180 degrees and an
+image rejection below 0 dB. The chip's combiner shifts one output by 90
 degrees and adds, and the image rejection below is that of an ideal combiner, computed
 from the measured gain ratio g and phase error e of Q against I as
 (1 + 2g cos e + g²) / (1 − 2g cos e + g²).
@@ -328,7 +334,8 @@ from the measured gain ratio g and phase error e of Q against I as
      - I path IF, drives 100 ohm differential at 100 MHz
    * - ``ifqp``, ``ifqn``
      - out
-     - Q path IF, drives 100 ohm differential at 100 MHz
+     - Q path IF, drives 100 ohm differential at 100 MHz, 90 degrees behind I for the
+       wanted upper sideband (RF above the LO)
    * - ``trimi0`` to ``trimi5``, ``trimq0`` to ``trimq5``
      - in
      - each path's DAC code, logic levels
@@ -346,10 +353,12 @@ IQ performance
 ~~~~~~~~~~~~~~
 
 Every figure below is from the schematic in the same whole ``.ci/run`` of commit
-35d48c2, ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
-on the ``iq_chain`` rows. ``iq_chain`` ramps ``vdd`` over 1 us, releases ``rst`` 1 us
-later, calibrates both paths with the LO at 1 GHz set to the base drive that 0 dBm gives
-at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a 0 dBm, 9.9 GHz LO.
+a3febca, ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
+on the ``iq_chain`` rows and ten on the others as the table says. ``iq_chain`` ramps
+``vdd`` over 1 us, releases ``rst`` 1 us later, calibrates both paths with the LO at 1 GHz
+set to the base drive that 0 dBm gives at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a
+0 dBm, 9.9 GHz LO. ``iq_supply`` averages both rails over six LO periods of a short
+transient after the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -360,69 +369,89 @@ at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a 0 dBm, 9.9 GHz LO.
      - where
    * - lesser path conversion gain
      - at least 6 dB
-     - 7.46 dB
+     - 8.11 dB
      - slow_cold, sample 1
-   * - image rejection, ideal combiner, after calibration
+   * - image rejection, ideal combiner for the upper sideband, after calibration
      - at least 30 dB
-     - 34.39 dB (gain ratio -0.33 dB, phase error -0.01 degrees)
-     - slow_cold, sample 1
+     - 43.61 dB
+     - slow_cold, sample 2
    * - larger path offset after ``done``, LO at 1 GHz
      - at most 8 mV
-     - 1.66 mV
-     - typical, sample 1
+     - 1.42 mV
+     - fast_hot, sample 2
    * - larger path offset in operation, 9.9 GHz LO and RF applied
      - at most 8 mV
-     - 1.78 mV
-     - typical, sample 1
+     - 1.73 mV
+     - fast_hot, sample 2
    * - cycles from reset release until both paths are done
      - at most 10
      - 9
      - fast_hot, sample 1
-   * - supply current, both rails, in operation
-     - at most 16 mA
-     - 15.20 mA
-     - typical, sample 2
    * - highest npn13G2 Vce in operation
      - at most 1.5 V
      - 1.082 V
+     - slow_cold, sample 1
+   * - supply current, both rails, both quads switching at 9.9 GHz, 10 mismatch samples
+     - at most 16 mA
+     - 14.82 mA (14.29 to 14.82)
      - typical, sample 1
-   * - LO quadrature error at the quad bases, 8 to 12 GHz, .ac
-     - at most 1 degree
-     - 0.452 degrees
+   * - the same without mismatch
+     - at most 16 mA
+     - 14.57 mA
      - typical
-   * - delta-port S11, 8 to 12 GHz, both quads held
+   * - LO quadrature error at the quad bases against Q leading I, 7.9 to 12 GHz, .ac, 10 samples a corner
+     - at most 1 degree
+     - 0.693 degrees
+     - fast_hot, sample 5
+   * - gain ratio of the RF currents into the Q and I quads, 8 to 12 GHz, both quads held, 10 samples a corner
+     - at most 0.4 dB
+     - 0.186 dB
+     - slow_cold, sample 9
+   * - phase of the same currents
+     - at most 1 degree
+     - 0.471 degrees
+     - slow_cold, sample 6
+   * - delta-port S11, 8 to 12 GHz, both quads held, 10 samples a corner
      - at most -9 dB
-     - -12.88 dB
-     - slow_cold
+     - -11.93 dB
+     - slow_cold, sample 1
 
 The polyphase slip (``tests/faults/polyphase_wrong_phase.patch``, a second-stage
 capacitor on the 0 degree node in place of the 180 degree node) was caught by the
-quadrature row at 4.18 degrees. At both passive crossings the polyphase holds 0.43 to
-0.45 degrees (``doc/lo_quadrature.rst``) and the conversion reads 48.7 and 51.4 dB of
-image rejection (``doc/records/iq_crossing.txt``). The followers run at 3.13 mA a side at
-typical, and the pair's supply leaves 0.8 mA of the specification's 16 mA at nominal.
+quadrature row at 2.42 degrees (slow_cold, 11 of 30 samples above 1 degree), and the
+crossing of ``loqp`` and ``loqn`` at the polyphase's outputs
+(``tests/faults/polyphase_crossed_outputs.patch``) at 179.7 to 180 degrees in every
+sample. Without mismatch the polyphase holds 0.19 to 0.32 degrees at the corners and at
+both passive crossings (``doc/lo_quadrature.rst``). The followers draw 11.81 mA in all at
+typical, 2.95 mA a side, and the pair's supply leaves 1.4 mA of the specification's 16 mA
+at nominal. The 20-sample
+chain records at the three corners are under IQ curves below.
 
 IQ curves
 ~~~~~~~~~
 
 The curves come from the IQ records of ``doc/records.rst`` (schematic, ``make
-iq_records``, 2026-12-23).
+iq_records``, 2026-12-24, on commit 67cb1ac).
 
 Image rejection and each path's gain against RF from 8 to 12 GHz at the three corners,
-without mismatch. The least image rejection is 48.4 dB and the least gain 7.35 dB, both at
-slow_cold and 12 GHz.
+without mismatch. The least image rejection is 52.7 dB and the least gain 7.84 dB, both at
+slow_cold and 12 GHz. At both passive crossings (ss against bcs at -40 C, ff against wcs at 85 C) the image
+rejection stays at 51.7 dB or more over the same band and the least gain is 7.37 dB
+(``doc/records/iq_crossing.txt``).
 
 .. image:: records_iq_irr_rf.png
 
 .. image:: records_iq_gain_rf.png
 
-Image rejection against LO drive at typical: 55.9 to 57.1 dB from -6 to +3 dBm, while the
-gain falls to 6.04 dB at -6 dBm.
+Image rejection against LO drive at typical: 59.4 to 61.9 dB from -6 to +3 dBm, while the
+gain falls to 6.35 dB at -6 dBm, 2.95 dB below its figure at 0 dBm. The LO drive is open
+(design review R36 and R41).
 
 .. image:: records_iq_irr_lo.png
 
-Image rejection over 20 mismatch samples at typical, each calibrated by both SARs and then
-converting at 9.9 GHz. Four samples fall below 30 dB, worst 27.43 dB, and five exceed
-16 mA of supply current. Both are open findings (design review R31 and R32).
+Image rejection over 20 mismatch samples at each of the three corners, 60 in all, each
+calibrated by both SARs and then converting at 9.9 GHz: 34.49 dB at worst (slow_cold),
+35.91 dB at typical, 36.92 dB at fast_hot. The supply current at typical spreads from
+14.11 to 15.00 mA over its 20 samples, within the specification's 16 mA in every one.
 
 .. image:: records_iq_irr_histogram.png

@@ -340,8 +340,9 @@ gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and
      - A supply row on the conversion bench would break the time budget.
      - serious
      - ``benches/iq_supply.sp``: a transient of 1.22 ns after the operating point with both
-       quads switching at 9.9 GHz.
-     - The IQ configuration's core-minutes in the README.
+       quads switching at 9.9 GHz, 0.1 core-minute a run.
+     - The IQ configuration's core-minutes in the README: 54.0 in the whole run of
+       commit a3febca against 50, open in ``signoff/pending`` (iq_run_time).
    * - R43
      - A shunt capacitance behind each unit's strip turns emitter-resistance mismatch into
        an RF phase difference that no row read.

@@ -17,7 +17,7 @@ fault of its own (the loop over run folders overwrote the run's result; mended, 
 test of a whole record in ``tests/records_runs.test``); their runs were not repeated, and
 their wall times are those of the runs. The single converter's records were made before
 the shared bias gained its PTAT core of many units (commit 67cb1ac), which moved its
-supply current from 10.25 to 10.60 mA at typical and its gain by 0.01 dB; its CI rows were
+supply current from 10.25 to 10.60 mA at typical and its gain by 0.01 to 0.02 dB; its CI rows were
 run again on the new bias.
 
 "Extracted core" means that ``bq_core`` was simulated as its extracted layout

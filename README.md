@@ -23,27 +23,32 @@ by a StrongARM comparator that senses the IF outputs through an RC low-pass.
 
 `bq_iq_downconverter` is the image-rejecting pair for a low-IF receiver, where the image
 lies 200 MHz from the wanted signal and no filter at 10 GHz can remove it. It keeps the
-coupler, the bias, the emitter network and the tail sinks of the single converter, and
-sends the collectors of one CB unit a side to an I quad and of the other to a Q quad.
-A three-stage RC polyphase drives the two quads in quadrature from the LO port, and each
-path has its own loads, DAC, followers at 3.2 mA a side, comparator, level shifters and
-SAR. The chip combines the two IF outputs with a 90 degree combiner.
+coupler and the bias of the single converter. Each side of its input has two CB units,
+one for the I quad and one for the Q quad, and each unit has its own coupling capacitor
+from the coupler, so that no DC path joins two units: a unit is two npn13G2 instances,
+each with its own degeneration strip and its own sink, so that the kit's area mismatch
+of each instance averages and sets the split between the paths as little as it can. A
+three-stage RC polyphase drives the two quads in quadrature from the LO port, and each
+path has its own loads, DAC, followers at 3.0 mA a side, comparator, level shifters and
+SAR. The chip combines the two IF outputs with a 90 degree combiner for the upper
+sideband (RF above the LO), for which Q lags I by 90 degrees.
 
 ```
-                                     bq_iq_core                                    bq_iq_buffer
- rf ─▶ bq_coupler ─ Cc ─▶ emitter nodes ─┬─ CB unit a side ─▶ I quad ─▶ I loads, I DAC ─▶ followers ─▶ ifip, ifin
-                                         └─ CB unit a side ─▶ Q quad ─▶ Q loads, Q DAC ─▶ followers ─▶ ifqp, ifqn
+                                            bq_iq_core                                 bq_iq_buffer
+ rf ─▶ bq_coupler ─┬─ Cc ─▶ I unit (2 × CB, RE, sink) ─▶ I quad ─▶ I loads, I DAC ─▶ followers ─▶ ifip, ifin
+     (each side)   └─ Cc ─▶ Q unit (2 × CB, RE, sink) ─▶ Q quad ─▶ Q loads, Q DAC ─▶ followers ─▶ ifqp, ifqn
  lop, lon ─ Cl ─▶ termination ─▶ bq_lo_quadrature (3-stage RC polyphase) ─▶ I and Q quad bases
+        bq_bias: PTAT core of 8 units against 32, reference diode, mirrors, replicas, shared by both paths
         bq_comparator, bq_levelshift ×7 and a bq_sar for each path (rtl/bq_iq_sar.sv), on one clock and one reset
 ```
 
 ## Results
 
-Figures are from the whole `.ci/run` on a clean clone of commit 35d48c2 on 2026-12-24,
+Figures are from the whole `.ci/run` on a clean clone of commit a3febca on 2026-12-24,
 with an empty HOME, which ran `signoff run` on `signoff/bq_core.toml`,
 `signoff/buckle_quad.toml` and `signoff/bq_iq.toml`, and all three ended `SIGNOFF PASS`.
 `make`, the README's first command, passed on a clone of its own beside it (the chain at
-typical: 10.34 dB, 0.52 mV, 9 cycles). In the column "from", "extracted core" means that
+typical: 10.36 dB, 0.52 mV, 9 cycles). In the column "from", "extracted core" means that
 `bq_core` was simulated as its extracted layout (capacitance only) and every other block
 as its schematic, which `signoff` reports as "met on the schematic". "Schematic" means
 that every block was simulated as its schematic, as for the whole IQ pair, whose core is
@@ -55,19 +60,19 @@ curves.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| gain | at least 6 dB | 8.91 dB | slow_cold | extracted core | met |
+| gain | at least 6 dB | 8.90 dB | slow_cold | extracted core | met |
 | s11 | at most -9 dB, 8 to 12 GHz | -12.67 dB | slow_cold | extracted core | met |
-| lo_isolation | at least 30 dB | 89.7 dB | typical, LO at 12 GHz, sample 1 | extracted core | met |
-| supply_current | at most 16 mA | 10.25 mA | typical | extracted core | met |
+| lo_isolation | at least 30 dB | 95.9 dB | typical, LO at 12 GHz, sample 1 | extracted core | met |
+| supply_current | at most 16 mA | 10.60 mA | typical | extracted core | met |
 | vce_max | at most 1.5 V | 1.082 V | slow_cold | extracted core | met |
-| offset | at most 8 mV | 2.15 mV | fast_hot, sample 2 | extracted core | met |
+| offset | at most 8 mV | 1.92 mV | fast_hot, sample 3 | extracted core | met |
 | calibration_cycles | at most 10 | 9 | every corner and sample | extracted core | met |
-| offset_before_trim | reported | 0.06 to 7.09 mV | 18 samples | extracted core | reported |
-| function_typical | at least 6 dB | 10.34 dB | typical | extracted core | met |
+| offset_before_trim | reported | 0.06 to 8.52 mV | 18 samples | extracted core | reported |
+| function_typical | at least 6 dB | 10.36 dB | typical | extracted core | met |
 | function | at least 6 dB | 8.93 dB | slow_cold | extracted core | met |
-| startup | at least 0.5 mA | 0.826 mA | slow_cold, 1 us ramp | extracted core | met |
-| bias_stability | at most 1000 ns | 128 ns | slow_cold | extracted core | met |
-| iip3 | at least -8 dBm | -2.04 dBm | slow_cold | model | met |
+| startup | at least 0.5 mA | 0.825 mA | slow_cold, 1 us ramp | extracted core | met |
+| bias_stability | at most 1000 ns | 112 ns | typical and slow_cold | extracted core | met |
+| iip3 | at least -8 dBm | -2.05 dBm | slow_cold | model | met |
 | model_agreement | at most 0.5 dB | 0.047 dB | slow_cold | model and extracted core | met |
 | sar_bench | 0 failures | 0 of 300 calibrations and 32 of the pair | one run | logic and model | met |
 | sar_reset | 0 unknown outputs | 0, the SAR and the pair | one run | logic and model | met |
@@ -75,13 +80,13 @@ curves.
 | sar_hold_slack | at least 0 ns | 0.139 ns | fast Liberty corner, 5% derate | routed SAR | met |
 | sar_violations | 0 | 0 | one run | routed SAR | met |
 | nf_dsb (stretch) | at most 14 dB | 6.51 dB, an estimate from .noise with the LO frozen | fast_hot | extracted core | met |
-| iip3_stretch (stretch) | at least -4 dBm | -2.04 dBm | slow_cold | model | met |
+| iip3_stretch (stretch) | at least -4 dBm | -2.05 dBm | slow_cold | model | met |
 
 `signoff/buckle_quad.toml` adds four rows of its own for cases found in review.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| offset_signed | -8 to 8 mV | -0.76 to 2.15 mV | fast_hot | extracted core | met |
+| offset_signed | -8 to 8 mV | -1.31 to 1.92 mV | fast_hot | extracted core | met |
 | chain_offset | at most 8 mV | 0.66 mV | fast_hot | extracted core | met |
 | chain_cycles | at most 10 | 9, and 8 at fast_hot | every corner | extracted core | met |
 | sink_margin | at least 0.1 V | 0.180 V | slow_cold | extracted core | met |
@@ -90,87 +95,105 @@ The chain releases `rst` on a rising clock edge, and the reset synchronizer take
 edge at fast_hot, so the count there is one lower (`doc/sar.rst`). The model's iip3 fell
 from +0.09 to -2.04 dBm at slow_cold when its input stage was fitted over the whole
 drive, and now lies within 1 dB of the transistor two-tone at every level
-(`doc/records.rst`).
+(`doc/records.rst`). The shared bias gained its PTAT core of eight units against 32 and
+a reference of four fingers at 200 uA for the IQ pair's matching, which raised the single
+converter's supply from 10.25 to 10.60 mA at typical; the other figures above are this
+run's, with mismatch samples drawn on the new bias.
 
 `signoff/bq_core.toml` signs off the drawn core alone: DRC and LVS passed, and its rows
 were met at every corner on the extracted layout.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| core_rin | 55 to 60 ohm | 55.8 to 59.9 ohm | fast_hot, slow_cold | met |
-| core_node | at most 80 fF | 66.7 fF | fast_hot | met |
+| core_rin | 55 to 60 ohm | 55.7 to 59.9 ohm | fast_hot, slow_cold | met |
+| core_node | at most 80 fF | 66.6 fF | fast_hot | met |
 | core_pairs | at most 2 fF | 1.06 fF (loadp, loadn) | typical | met |
 
 ### bq_iq_downconverter
 
 `signoff/bq_iq.toml` repeats the corners of the locked limits and keeps the
-specification's limit on every row that has a counterpart there. Image rejection and
-quadrature error have limits of the project's own. Every figure is from the schematic.
+specification's limit on every row that has a counterpart there. Image rejection,
+quadrature error and path balance have limits of the project's own. Every figure is from
+the schematic. Every row is read against the wanted upper sideband, for which Q lags I
+by 90 degrees at the IF (Q leads I at the quad bases), so a pair with I and Q crossed
+reads a phase error near 180 degrees and fails.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| iq_gain | at least 6 dB, lesser path | 7.46 dB | slow_cold, sample 1 | met |
-| iq_irr | at least 30 dB | 34.39 dB | slow_cold, sample 1 | met |
-| iq_offset | at most 8 mV, after done at 1 GHz | 1.66 mV | typical, sample 1 | met |
-| iq_operating_offset | at most 8 mV, at 9.9 GHz | 1.78 mV | typical, sample 1 | met |
-| iq_cycles | at most 10 | 9 | fast_hot, sample 1 | met |
-| iq_supply | at most 16 mA | 15.20 mA | typical, sample 2 | met |
-| iq_vce_max | at most 1.5 V | 1.082 V | typical, sample 1 | met |
-| iq_quadrature | at most 1 degree, 8 to 12 GHz | 0.452 degrees | typical | met |
-| iq_s11 | at most -9 dB, 8 to 12 GHz | -12.88 dB | slow_cold | met |
+| row | limit | worst figure | where | runs | status |
+|---|---|---|---|---|---|
+| iq_gain | at least 6 dB, lesser path | 8.11 dB | slow_cold, sample 1 | `iq_chain`, 3 corners × 2 samples | met |
+| iq_irr | at least 30 dB | 43.61 dB | slow_cold, sample 2 | same runs | met |
+| iq_offset | at most 8 mV, after done at 1 GHz | 1.42 mV | fast_hot, sample 2 | same runs | met |
+| iq_operating_offset | at most 8 mV, at 9.9 GHz | 1.73 mV | fast_hot, sample 2 | same runs | met |
+| iq_cycles | at most 10 | 9 | fast_hot, sample 1 | same runs | met |
+| iq_vce_max | at most 1.5 V | 1.082 V | slow_cold, sample 1 | same runs | met |
+| iq_supply | at most 16 mA | 14.82 mA (14.29 to 14.82) | typical, sample 1 | `iq_supply`, typical × 10 samples | met |
+| iq_supply_nominal | at most 16 mA | 14.57 mA | typical, no mismatch | `iq_supply` | met |
+| iq_quadrature | at most 1 degree, 7.9 to 12 GHz | 0.693 degrees | fast_hot, sample 5 | `iq_quadrature`, 3 corners × 10 samples | met |
+| iq_balance | at most 0.4 dB, 8 to 12 GHz | 0.186 dB | slow_cold, sample 9 | `iq_balance`, 3 corners × 10 samples | met |
+| iq_balance_phase | at most 1 degree, 8 to 12 GHz | 0.471 degrees | slow_cold, sample 6 | same runs | met |
+| iq_s11 | at most -9 dB, 8 to 12 GHz | -11.93 dB | slow_cold, sample 1 | `iq_match`, 3 corners × 10 samples | met |
 
-Q lags I by 90 degrees for the wanted upper sideband. The 20-sample mismatch record at
-typical, outside CI, finds two cases that the rows' two samples do not: the image
-rejection falls below 30 dB in 4 of 20 samples (worst 27.43 dB) and the supply current
-exceeds 16 mA in 5 (up to 17.42 mA). Both are open in `signoff/pending` and in the
-design review (R31, R32).
+The two paths are matched by design: each CB unit is DC-isolated with its own coupling
+capacitor and sinks, and is two instances with their own 98 ohm strips; the PTAT core is
+eight units against 32; the polyphase's last stage is sized against the quad bases'
+mismatch (`doc/design_notes.rst`, Matching of the two paths). The contributors to each
+spread are in `doc/records/contributors_balance.txt`, `contributors_quadrature.txt` and
+`contributors_supply.txt`. Outside CI, the 20-sample chain records at each corner
+(`make record_iq_mismatch`, `doc/records/iq_mismatch.txt`, schematic, 2026-12-24) read
+image rejection of at least 34.49 dB in all 60 samples (35.91 at typical, 34.49 at
+slow_cold, 36.92 at fast_hot) and supply current of 14.11 to 15.00 mA over the 20 at
+typical, within 16 mA in every one. With seeds other than CI's, the quadrature error
+read up to 0.94 degrees at typical (`doc/lo_quadrature.rst`). The LO drive at the quads
+is still short: the gain falls 2.95 dB from 0 to -6 dBm of LO at typical, open in
+`signoff/pending` with what is not built yet.
 
-All five planted faults were caught: `tests/faults/coupling_cap_digit.patch` by s11
-(-1.56 dB), `tests/faults/lo_coupling_cap_digit.patch` by model_agreement (8.42 dB at
+All seven planted faults were caught: `tests/faults/coupling_cap_digit.patch` by s11
+(-1.56 dB), `tests/faults/lo_coupling_cap_digit.patch` by model_agreement (8.45 dB at
 fast_hot), `tests/faults/sar_keep_polarity.patch` by sar_bench (364 failures),
-`tests/faults/degeneration_strap.patch` by the core's LVS, and
-`tests/faults/polyphase_wrong_phase.patch` by iq_quadrature (4.18 degrees at typical).
-The records too long for CI are in `doc/records.rst`.
+`tests/faults/degeneration_strap.patch` by the core's LVS,
+`tests/faults/polyphase_wrong_phase.patch` by iq_quadrature (2.42 degrees at slow_cold,
+11 of its 30 samples above 1 degree, where the first polyphase read 4.18 degrees), and
+`tests/faults/polyphase_crossed_outputs.patch`, which crosses `loqp` and `loqn` at the
+polyphase's outputs, by iq_quadrature (179.7 to 180 degrees in all 30 samples). The
+records too long for CI are in `doc/records.rst`.
 
 ### Run time
 
-The whole `.ci/run` took 24 min 2 s of wall time on 8 cores, against an aim of 30
-minutes, and about 150 core-minutes, against a budget of 180 with the IQ configuration
-at 50. `make check` ran the three configurations one after the other while `make` ran
-beside them. The core-minutes below are printed by `make check` (`make minutes`) from
-each run folder's first and last file.
+The whole `.ci/run` took 25 min 8 s of wall time on 8 cores, against an aim of 30
+minutes, with 154 minutes of CPU time in all. `make check` ran the three configurations
+one after the other while `make` ran beside them. The core-minutes below are printed by
+`make check` (`make minutes`) from each run folder's first and last file, and add up to
+163.1 in the three configurations, against a budget of 180. The IQ configuration took
+54.0 core-minutes against its budget of 50, a miss that stands in `signoff/pending`
+(iq_run_time) with its cause.
 
 | configuration or command | wall time | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|---|---|
-| `signoff/bq_core.toml` | under 1 min | DRC, LVS, extraction, core, layout fault | 7 | 0.3 | 0.1 |
-| `signoff/buckle_quad.toml` | about 18 min | calibration | 18 | 41.6 | 2.9 |
-| | | lo_leakage | 27 | 16.2 | 0.8 |
-| | | model, with the model fault's reruns | 6 | 15.3 | 2.9 |
-| | | chain | 3 | 12.6 | 4.7 |
-| | | conversion | 3 | 9.2 | 3.2 |
-| | | faults (s11, sar_bench) | 3 | 6.0 | 4.9 |
-| | | noise | 3 | 5.0 | 1.8 |
-| | | sar_bench, sar_flow | 3 | 2.9 | 1.1 |
+| `signoff/bq_core.toml` | under 1 min | DRC, LVS, extraction, core, layout fault | 7 | 0.2 | 0.1 |
+| `signoff/buckle_quad.toml` | 17.5 min | calibration | 18 | 44.0 | 2.9 |
+| | | model, with the model fault's reruns | 6 | 16.3 | 3.1 |
+| | | chain | 3 | 13.5 | 5.0 |
+| | | lo_leakage | 27 | 11.9 | 0.5 |
+| | | conversion | 3 | 6.9 | 2.5 |
+| | | faults (s11, model_agreement, sar_bench) | 3 | 6.2 | 5.1 |
+| | | noise | 3 | 4.5 | 1.7 |
+| | | sar_bench, sar_flow | 3 | 3.1 | 1.1 |
 | | | startup, bias_loop, sink_margin, input_match | 18 | 2.4 | 0.3 |
-| `signoff/bq_iq.toml` | about 6 min | iq_chain | 6 | 30.9 | 5.7 |
-| | | iq_quadrature, iq_match, polyphase fault | 10 | 0.8 | 0.1 |
-| `make` on its own clone | beside `make check` | chain at typical | 1 | 5.8 | 5.8 |
-| total | 24 min 2 s | | | 149.6 | |
+| `signoff/bq_iq.toml` | 7.4 min | iq_chain | 6 | 34.6 | 6.5 |
+| | | iq_quadrature, with the two polyphase faults' 60 reruns | 90 | 11.1 | 0.3 |
+| | | iq_match | 30 | 3.0 | 0.2 |
+| | | iq_balance | 30 | 2.3 | 0.1 |
+| | | faults (polyphase_wrong_phase, polyphase_crossed_outputs) | 2 | 1.8 | 0.9 |
+| | | iq_supply | 11 | 1.2 | 0.1 |
+| `make` on its own clone | beside `make check` | chain at typical | 1 | 5.0 | 5.0 |
+| total | 25 min 8 s | | | 163.1 in the configurations | |
 
-Calibration took 41.6 core-minutes over its 18 runs, 2.3 minutes a run on average and
-2.9 at most, where the whole run of commit f7f5ed0 on this machine had runs of up to 4.5
-minutes. Each run now holds ngspice's trtol at 2 under the SAR's bridges instead of the 1
-that XSPICE forces, starts at a 100 ps step and releases `rst` 4 ns ahead of a clock
-edge, which took 27% off the Newton iterations of two fast_hot samples
-(`doc/design_notes.rst`). A second whole `.ci/run`
-on a clean clone of commit 8db1c98, which differs from 35d48c2 in documents, the plot
-script and the line of `.ci/run` that prints the chain's rows, also ended `SIGNOFF PASS`
-on all three configurations, in 26 min 30 s with 156.0 core-minutes in the three
-configurations (39.2 in the IQ configuration, iq_chain's longest run 7.1 minutes) and
-5.8 in the chain of `make`. The whole run was not
-made on a 2-core machine. At 150 to 162 core-minutes it would take about 75 to 81 minutes
-there plus the serial parts, inside CI's 120 minutes, and its longest runs (under
-8 minutes) do not bind.
+`iq_supply` was timed on one corner before it joined: 0.1 core-minute a run. A second
+whole run of the IQ configuration alone, on the same machine (`signoff run
+signoff/bq_iq.toml`, 7 min 26 s), took 53.9 core-minutes. The whole run was not made on a
+2-core machine. At 168.1 core-minutes with the chain of `make` it would take about 84 minutes
+there plus the serial parts, inside CI's 120 minutes, and its longest runs (under 7
+minutes) do not bind.
 
 ## Ports of bq_downconverter
 
@@ -204,7 +227,7 @@ force until the next reset. The `chain` testbench ramps `vdd` over 1 us and rele
 | `rf` | in | delta port, 50 ohm, 8 to 12 GHz |
 | `lop`, `lon` | in | LO, AC-coupled, 100 ohm differential on-chip termination, 0 dBm available |
 | `ifip`, `ifin` | out | I path IF, drives 100 ohm differential at 100 MHz |
-| `ifqp`, `ifqn` | out | Q path IF, drives 100 ohm differential at 100 MHz, 90 degrees behind I for RF above the LO |
+| `ifqp`, `ifqn` | out | Q path IF, drives 100 ohm differential at 100 MHz; the wanted sideband is the upper one (RF above the LO), for which Q is 90 degrees behind I, and every IQ row is read against that relation |
 | `trimi0` to `trimi5`, `trimq0` to `trimq5` | in | each path's DAC code from its SAR, logic levels; a higher code lowers that path's IF offset by about 1 mV a step |
 | `cmpi_clk`, `cmpq_clk` | in | each path's comparator clock, logic levels, evaluates while high |
 | `cmpi`, `cmpq` | out | each path's comparator decision, logic level, 1 when its positive output is above its negative |
