@@ -188,10 +188,13 @@ one after the other while `make` ran beside them. The core-minutes below are pri
 | `make` on its own clone | beside `make check` | chain at typical | 1 | 5.0 | 5.0 |
 | total | 25 min 8 s | | | 163.1 in the configurations | |
 
-`iq_supply` was timed on one corner before it joined: 0.1 core-minute a run. A second
-whole run of the IQ configuration alone, on the same machine (`signoff run
-signoff/bq_iq.toml`, 7 min 26 s), took 53.9 core-minutes. The whole run was not made on a
-2-core machine. At 168.1 core-minutes with the chain of `make` it would take about 84 minutes
+`iq_supply` was timed on one corner before it joined: 0.1 core-minute a run. A run of
+the IQ configuration alone, on the same machine (`signoff run signoff/bq_iq.toml`, 7 min
+26 s), took 53.9 core-minutes. A second whole `.ci/run` on a clean clone of commit
+cce261d, which differs from a3febca in documents and `signoff/pending`, also ended
+`SIGNOFF PASS` on all three configurations, in 26 min 36 s with 169.2 core-minutes in the
+three configurations (57.6 in the IQ configuration, iq_chain 35.7 of them). The whole run was not made on a
+2-core machine. At 168 to 174 core-minutes with the chain of `make` it would take about 84 to 87 minutes
 there plus the serial parts, inside CI's 120 minutes, and its longest runs (under 7
 minutes) do not bind.
 
