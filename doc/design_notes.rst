@@ -428,15 +428,17 @@ step stand between the polyphase and the bases.
 *A single PTAT instance and a 4 µm reference.* With the PTAT core's mismatch alone the
 followers' current spread by 4.2% (standard deviation), the reference diode's by 1.1% and
 the mirrors' by 0.5%, 6.0% in all (``iq_supply`` with ``tools/mismatch_groups.tcl``). The
-NMOS pair that holds the two collectors added nothing measurable, since its offset moves
-only the Vce of the eight-unit side. Fix: eight units at four times the current against 32
+NMOS pair that holds the two collectors added nothing measurable; by a reading of the
+circuit, not a run, its offset moves only the Vce of the eight-unit side. Fix: eight
+units at four times the current against 32
 (16 times the density, about 74 mV of ΔVbe), the reference diode of four 4 µm fingers at
 four times the current, every mirror at L = 1 µm, which read 1.0% in all.
 
 *PTAT resistor set at 27 C.* With the resistor set for 50 µA at 27 C, the core of small
 units ran low at slow_cold, where the CB units' input resistance binds. The resistor
 (1.47 kohm) sets the core 0.5% above 50 µA at 27 C; the single converter's S11 then read
--12.66 dB at slow_cold (``signoff sim signoff/buckle_quad.toml input_match``).
+-12.66 dB at slow_cold (``signoff sim signoff/buckle_quad.toml input_match``, extracted
+core, commit 67cb1ac).
 
 *Supply bench over the idle logic.* The first supply bench fed the benches' idle logic
 from the IP's logic rail, so the row counted a stand-in for the SAR. The idle logic now

@@ -326,7 +326,7 @@ gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and
      - serious
      - Every mirror at L = 1 µm, the reference matched by more fingers at a higher
        current. The holding pair was enlarged; its mismatch alone read no measurable
-       spread, since its offset moves only one side's Vce.
+       spread (by a reading of the circuit, its offset moves only one side's Vce).
      - iq_supply, ``doc/records/contributors_supply.txt``, and the single converter's
        s11, sink_margin and startup rows.
    * - R41
