@@ -193,8 +193,13 @@ the IQ configuration alone, on the same machine (`signoff run signoff/bq_iq.toml
 26 s), took 53.9 core-minutes. A second whole `.ci/run` on a clean clone of commit
 cce261d, which differs from a3febca in documents and `signoff/pending`, also ended
 `SIGNOFF PASS` on all three configurations, in 26 min 36 s with 169.2 core-minutes in the
-three configurations (57.6 in the IQ configuration, iq_chain 35.7 of them). The whole run was not made on a
-2-core machine. At 168 to 174 core-minutes with the chain of `make` it would take about 84 to 87 minutes
+three configurations (57.6 in the IQ configuration, iq_chain 35.7 of them). A third,
+on a clean clone of commit d9e6cfd, which differs again in documents only, also ended
+`SIGNOFF PASS` on all three, in 28 min 47 s, but with 188.1 core-minutes (129.4 in the
+single converter's configuration, 58.5 in the IQ configuration), over the budget of 180;
+the same design and benches read 163.1 and 169.2 in the first two, so the run-folder
+figure moves by about a tenth with the machine's load. The whole run was not made on a
+2-core machine. At 168 to 193 core-minutes with the chain of `make` it would take about 84 to 97 minutes
 there plus the serial parts, inside CI's 120 minutes, and its longest runs (under 7
 minutes) do not bind.
 
