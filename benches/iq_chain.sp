@@ -120,13 +120,32 @@ let quad_drive_slow_i_mv = 1000 * slow_i * level / 0.447
 echo "lo_level_v = $&level"
 echo "quad_drive_i_mv = $&quad_drive_i_mv"
 echo "quad_drive_q_mv = $&quad_drive_q_mv"
-echo "quad_drive_calibration_i_mv = $&quad_drive_slow_i_mv"
+echo "quad_drive_calibration_estimate_i_mv = $&quad_drive_slow_i_mv"
 alter vlevel dc = $&level
 delete all
 
 * run to reset release, then to done, then through both measuring windows
 stop when time > $&release
 resume
+
+* calibration drive read back
+* the lo amplifiers limit, so the drive that calibration applies is taken from the
+* bases over the last 40 periods before reset release rather than scaled from the probes
+let drive_i = v(xdut.loip) - v(xdut.loin)
+let drive_q = v(xdut.loqp) - v(xdut.loqn)
+let calibration_from = release - 40e-9
+let calibration_ic = drive_i * cos(omega_slow * time)
+let calibration_is = drive_i * sin(omega_slow * time)
+let calibration_qc = drive_q * cos(omega_slow * time)
+let calibration_qs = drive_q * sin(omega_slow * time)
+meas tran calibration_ic_integral integ calibration_ic from=$&calibration_from to=$&release
+meas tran calibration_is_integral integ calibration_is from=$&calibration_from to=$&release
+meas tran calibration_qc_integral integ calibration_qc from=$&calibration_from to=$&release
+meas tran calibration_qs_integral integ calibration_qs from=$&calibration_from to=$&release
+let quad_drive_calibration_i_mv = 2000 * sqrt(calibration_ic_integral^2 + calibration_is_integral^2) / 40e-9
+let quad_drive_calibration_q_mv = 2000 * sqrt(calibration_qc_integral^2 + calibration_qs_integral^2) / 40e-9
+echo "quad_drive_calibration_i_mv = $&quad_drive_calibration_i_mv"
+echo "quad_drive_calibration_q_mv = $&quad_drive_calibration_q_mv"
 delete all
 stop when v(done) > $&threshold
 resume

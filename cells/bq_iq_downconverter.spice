@@ -21,8 +21,16 @@ clop lop gnd 10f ; wire estimate
 clon lon gnd 10f
 
 * lo quadrature
-xquadrature lobp lobn loip loin loqp loqn gnd bq_lo_quadrature
-cloip loip gnd 10f ; wire estimate, polyphase to quad bases
+xquadrature lobp lobn phaseip phasein phaseqp phaseqn gnd bq_lo_quadrature
+cphaseip phaseip gnd 5f ; wire estimate, polyphase to amplifiers
+cphasein phasein gnd 5f
+cphaseqp phaseqp gnd 5f
+cphaseqn phaseqn gnd 5f
+
+* lo amplifiers
+xamplifieri phaseip phasein loip loin nbias vdd gnd bq_lo_amplifier
+xamplifierq phaseqp phaseqn loqp loqn nbias vdd gnd bq_lo_amplifier
+cloip loip gnd 10f ; wire estimate, amplifiers to quad bases
 cloin loin gnd 10f
 cloqp loqp gnd 10f
 cloqn loqn gnd 10f
