@@ -32,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-* the quad bases' common mode, and its drop from locm in the polyphase resistors
+* the quad bases' common mode, which the lo amplifiers' loads set against locm
 let base_common_mode_v = (v(xdut.loip) + v(xdut.loin) + v(xdut.loqp) + v(xdut.loqn)) / 4
 let base_drop_mv = 1000 * (v(xdut.locm) - base_common_mode_v)
 echo "base_common_mode_v = $&base_common_mode_v"

@@ -304,8 +304,11 @@ near the signed-off core's 55 to 60 ohm. Each path carries half the tail current
 loads of twice the resistance (896 ohm a side). A three-stage polyphase of rppd
 resistors and cap_cmim capacitors drives the quads in quadrature from the LO port, with
 both inputs of each stage pair taken from one LO side so that both quads switch at the
-1 GHz calibration LO as well (``doc/lo_quadrature.rst``). Each path has its own 6-bit
-DAC with half the unit current, its own followers at 3.0 mA a side (``bq_iq_buffer``),
+1 GHz calibration LO as well (``doc/lo_quadrature.rst``). Each quad is driven by its own
+LO amplifier (``bq_lo_amplifier``), a differential pair with a 1.6 mA tail and 153 ohm
+rppd loads whose outputs sit near locm, which gives the bases 0.25 to 0.30 V of
+differential drive at 0 dBm. Each path has its own 6-bit
+DAC with half the unit current, its own followers at 2.2 mA a side (``bq_iq_buffer``),
 its own comparator and level shifters, and its own SAR. ``rtl/bq_iq_sar.sv`` holds the
 two SARs on one clock and one reset and sets ``done`` when both are done.
 
@@ -356,8 +359,12 @@ Every figure below is from the schematic in the same whole ``.ci/run`` of commit
 a3febca, ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
 on the ``iq_chain`` rows and ten on the others as the table says. ``iq_chain`` ramps
 ``vdd`` over 1 us, releases ``rst`` 1 us later, calibrates both paths with the LO at 1 GHz
-set to the base drive that 0 dBm gives at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a
-0 dBm, 9.9 GHz LO. ``iq_supply`` averages both rails over six LO periods of a short
+set from two probe tones to the base drive that 0 dBm gives at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a
+0 dBm, 9.9 GHz LO. Because the LO amplifiers limit, the drive that calibration applies
+is read back from the bases over the last 40 periods before reset release and printed
+beside the 9.9 GHz drive. In one run at typical with two samples (``signoff sim``,
+schematic, commit ea299b9) it read 296 to 301 mV against 270 to 278 mV at 9.9 GHz, and
+both offset rows were met. ``iq_supply`` averages both rails over six LO periods of a short
 transient after the operating point.
 
 .. list-table::

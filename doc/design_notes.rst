@@ -471,3 +471,30 @@ packages in ``model/corners/`` had no ``FOLLOWER_A3`` and the bench compiles the
 committed package as well as its own. ``make model_corners`` now copies each run's
 package even from a failed run and asks for a second run, so every committed package is
 that of a passing run.
+
+LO amplifiers
+~~~~~~~~~~~~~
+
+The polyphase left about 0.17 V of differential drive at the quad bases at 0 dBm, and
+the IQ gain fell 2.95 dB from 0 to -6 dBm at typical. Each quad now has its own
+differential pair (``bq_lo_amplifier``) between the polyphase and its bases, with a
+1.6 mA tail from ``nbias``, 153 ohm loads and a shared 237 ohm strip that holds the
+outputs near locm (1.998 to 2.050 V at the three corners). The followers dropped from
+3.0 to 2.2 mA a side to pay for it, and the nominal supply stayed at 14.58 mA.
+
+*Load strips in rsil.* With rsil loads the drive at the bases read 0.262 V at typical and
+only 0.202 V at slow_cold (a transient of the LO alone at 9.9 GHz, fundamental from
+ngspice's ``fourier``, schematic). The tail falls to 1.30 mA at slow_cold and the rsil
+strips fall with temperature as well, so the swing falls twice. Fix: rppd loads, which
+read 0.275 V at typical and 0.252 V at slow_cold, with the shared strip still in rsil so
+that the common mode keeps its PTAT drop.
+
+*Quadrature through the amplifiers.* With one group of devices mismatched at a time at
+slow_cold (``tools/mismatch_groups.tcl``, 10 samples of ``iq_quadrature`` each, schematic),
+the amplifier pair alone read 0.33 to 1.25 degrees, the quad devices 0.27 to 0.86, the
+polyphase resistors 0.29 to 0.45 and the amplifier loads 0.29 to 0.43. The pair's
+collector and base capacitance scale with its area factor. Four units a side read 0.32
+to 1.12 degrees, and a last stage of 215 ohm and 108 fF read 0.34 to 1.21 degrees with
+the drive into the amplifier falling from 0.161 to 0.136 V at slow_cold, so neither was
+kept. CI's samples read at most 0.89 degree at slow_cold, 0.68 at typical and 0.60 at
+fast_hot, so the row holds with a margin of about 0.1 degree at slow_cold.

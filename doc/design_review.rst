@@ -9,7 +9,7 @@ which gave R14 to R18, and a reading of the plan revised for them gave R19 to R2
 crossing run gave R23. The signed-off converter was then read again, its whole CI was
 run on a clean clone, and its README was followed on a clean clone, which gave R24 to
 R26, and the plan of the IQ pair was read by a reviewer who had no part in it, which
-gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and R32. The landed IQ pair was then read as netlists, benches and records by a reviewer who had no part in it and run outside CI with other seeds, which gave R33 to R38, and a reading of the revised plan gave R39 to R44. R36 and R41 are the LO drive's, which the LO amplifiers of the next step take up, and R44 is the drawn IQ core's; those three stay open here. The last column names the test or run that covers the finding now.
+gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and R32. The landed IQ pair was then read as netlists, benches and records by a reviewer who had no part in it and run outside CI with other seeds, which gave R33 to R38, and a reading of the revised plan gave R39 to R44. R36 and R41, the LO drive's, are closed by the LO amplifiers, and R44, the drawn IQ core's, stays open. The last column names the test or run that covers the finding now.
 
 .. list-table::
    :header-rows: 1
@@ -297,8 +297,12 @@ gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and
      - The LO drive at the IQ quads is short by about 3 dB: the gain falls 2.96 dB from 0
        to -6 dBm of LO at typical.
      - serious
-     - Open: the LO drive's, for the LO amplifiers of the next step.
-     - The IQ record of gain against LO drive (``doc/records/iq_lo.txt``).
+     - An LO amplifier for each quad between the polyphase and the bases
+       (``bq_lo_amplifier``), about 0.25 to 0.30 V of drive at 0 dBm, and the
+       calibration drive read back from the chain's waveform.
+     - The IQ records of gain against LO drive at typical and slow_cold
+       (``doc/records/iq_lo.txt``, ``doc/records/iq_lo_slow_cold.txt``) and the chain's
+       printed drives (quad_drive_*).
    * - R37
      - With mismatch the polyphase's quadrature error exceeded 1 degree at slow_cold,
        while CI ran the row at nominal only and from 8 GHz.
@@ -333,9 +337,10 @@ gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and
      - A higher LO termination cannot restore the drive, and an LO amplifier needs current
        from the followers.
      - serious
-     - Open: the LO drive's, for the LO amplifiers of the next step. The followers already
-       run at 3.0 mA a side.
-     - Not yet covered.
+     - The followers run at 2.2 mA a side and pay for two amplifiers of 1.6 mA, each with
+       153 ohm rppd loads whose pole with the bases lies far above 12 GHz.
+     - iq_supply and iq_supply_nominal, and the slow_cold LO record
+       (``doc/records/iq_lo_slow_cold.txt``).
    * - R42
      - A supply row on the conversion bench would break the time budget.
      - serious

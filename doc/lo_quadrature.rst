@@ -224,3 +224,16 @@ Planted fault
 second stage from the 0 degree node of the first stage instead of the 180 degree node.
 The quadrature error then reads 4.18 degrees at typical, 4.03 at slow_cold and 4.16 at
 fast_hot, with up to 1.8 dB of amplitude ratio.
+
+LO amplifiers
+-------------
+
+The polyphase now drives the bases of one LO amplifier a quad (``bq_lo_amplifier``), and
+the amplifiers drive the quad bases. The amplitudes in ``iq_quadrature`` are therefore
+the amplifiers' small-signal output (0.42 to 0.46 V at 9.9 GHz over the corners). The
+pair limits at 0 dBm, and the large-signal drive at the quad bases is 0.275 V at typical,
+0.252 V at slow_cold and 0.297 V at fast_hot, 0.194, 0.185 and 0.202 V at -6 dBm (a
+transient of the LO alone at 9.9 GHz, fundamental from ngspice's ``fourier``,
+schematic, commit ea299b9). The polyphase itself is unchanged, and its output into the
+amplifier reads 0.168 V at typical. The quadrature error is read through the amplifiers,
+whose pair adds its own area mismatch (design notes, LO amplifiers).
