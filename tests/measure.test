@@ -254,6 +254,73 @@ test nf-gain {6 dB more gain with the same output noise reads lower} -body {
     list [near [measure::nf_dsb_db $density 100 10.0] 10.0 1e-9] [near [measure::nf_dsb_db $density 100 [expr {10.0 + 10 * log10(9.0)}]] [expr {10 * log10(2)}] 1e-9]
 } -result {1 1}
 
+# zero-IF conversion gain
+proc zero_if {gain amplitude phase offset} {
+    set radians [expr {$phase * acos(-1) / 180.0}]
+    set sine [expr {$offset + $gain * $amplitude * cos($radians)}]
+    set both [expr {$sine + $gain * $amplitude * sin($radians)}]
+    return [list $offset $sine $both]
+}
+
+test zero-if-known {a voltage gain of 2 from 50 ohm into 100 ohm reads 9.03 dB} -body {
+    # 20 log 2 and 10 log (4 x 50 / 100)
+    near [measure::zero_if_gain_db {*}[zero_if 2.0 20e-3 37 -0.45e-3] 20e-3 50 100] 9.0309 1e-4
+} -result 1
+
+test zero-if-phase {the phase and the offset of the IF output do not move the gain} -body {
+    list [near [measure::zero_if_gain_db {*}[zero_if 2.0 20e-3 200 0.0] 20e-3 50 100] 9.0309 1e-4] \
+        [near [measure::zero_if_gain_db {*}[zero_if 2.0 20e-3 -63 1.2] 20e-3 50 100] 9.0309 1e-4]
+} -result {1 1}
+
+test zero-if-still {an IF output that does not move with the RF fails} -body {
+    measure::zero_if_gain_db 0.3e-3 0.3e-3 0.3e-3 20e-3 50 100
+} -returnCodes error -result {the IF output did not move with the RF}
+
+test zero-if-garbled {a zero-IF level that is not a number fails} -body {
+    measure::zero_if_gain_db 0.3e-3 nan 0.02 20e-3 50 100
+} -returnCodes error -match glob -result {zero-IF input nan *}
+
+# resistor noise
+test thermal-known {a 50 ohm resistor into a noiseless 50 ohm at 300 K reads 1} -body {
+    set input [expr {4.0 * 1.380649e-23 * 300.0 * 50.0}]
+    near [measure::thermal_noise_ratio [expr {$input / 4.0}] $input 50 300] 1.0 1e-9
+} -result 1
+
+test thermal-half {a resistor with half its thermal noise reads 0.5} -body {
+    # 150 ohm into 150 ohm: the divider halves the voltage
+    set input [expr {0.5 * 4.0 * 1.380649e-23 * 250.0 * 150.0}]
+    near [measure::thermal_noise_ratio [expr {$input / 4.0}] $input 150 250] 0.5 1e-9
+} -result 1
+
+test thermal-silent {a resistor without noise fails} -body {
+    measure::thermal_noise_ratio 0 0 50 300
+} -returnCodes error -match glob -result {resistor noise density 0 *}
+
+test thermal-garbled {a missing density fails} -body {
+    measure::thermal_noise_ratio {} 8e-19 50 300
+} -returnCodes error -match glob -result {resistor noise density * is not positive}
+
+# noise figure of both paths
+test iq-nf-worse-orders {the worse path is the Q path's or the I path's, either way} -body {
+    set low [expr {2.0 * 10.0 * 1.380649e-23 * 290.0 * 100.0}]
+    set high [expr {9.0 * $low}]
+    set first [measure::iq_nf_dsb $low $high 100 10.0 10.0]
+    set second [measure::iq_nf_dsb $high $low 100 10.0 10.0]
+    list [near [dict get $first nf_dsb_db] 10.0 1e-9] [near [dict get $first nf_dsb_i_db] [expr {10 * log10(2)}] 1e-9] \
+        [near [dict get $second nf_dsb_db] 10.0 1e-9] [near [dict get $second nf_dsb_q_db] [expr {10 * log10(2)}] 1e-9]
+} -result {1 1 1 1}
+
+test iq-nf-gain-orders {the lesser gain gives the worse figure on either path} -body {
+    set density [expr {2.0 * 10.0 * 1.380649e-23 * 290.0 * 100.0}]
+    list [near [dict get [measure::iq_nf_dsb $density $density 100 10.0 7.0] nf_dsb_db] \
+            [dict get [measure::iq_nf_dsb $density $density 100 7.0 10.0] nf_dsb_db] 1e-9] \
+        [expr {[dict get [measure::iq_nf_dsb $density $density 100 10.0 7.0] nf_dsb_db] > 3.5}]
+} -result {1 1}
+
+test iq-nf-missing {a missing Q density fails} -body {
+    measure::iq_nf_dsb 4e-17 {} 100 9.0 9.0
+} -returnCodes error -match glob -result {*not positive}
+
 # worst of a list
 test worst-max-orders {the largest is found in either order} -body {
     list [wave::worst {1.1 1.4 1.2} max] [wave::worst {1.4 1.1 1.2} max] [wave::worst {1.2 1.1 1.4} max]

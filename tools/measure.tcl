@@ -154,6 +154,56 @@ proc measure::nf_dsb_db {output_density rload gain_db} {
     return [wave::db10 [expr {1.0 + $output_density / $rload / $source}]]
 }
 
+# zero-IF conversion gain
+# The RF generator runs at the LO frequency and is switched on in two steps 90 degrees
+# apart (the sine, then the cosine beside it), so the DC output moves by the two parts
+# of one phasor, whose magnitude is the IF amplitude that a low IF gives. The power
+# gain is read as in gain_db.
+proc measure::zero_if_gain_db {idle sine both rf_amplitude rsource rload} {
+    foreach value [list $idle $sine $both $rf_amplitude] {
+        if {![wave::number $value]} {
+            error "zero-IF input $value is not a number"
+        }
+    }
+    if {$rf_amplitude <= 0} {
+        error "RF amplitude $rf_amplitude is not positive"
+    }
+    set if_amplitude [expr {hypot($sine - $idle, $both - $sine)}]
+    if {$if_amplitude <= 0} {
+        error "the IF output did not move with the RF"
+    }
+    set if_power [expr {$if_amplitude ** 2 / (2.0 * $rload)}]
+    set available [expr {$rf_amplitude ** 2 / (8.0 * $rsource)}]
+    return [wave::db10 [expr {$if_power / $available}]]
+}
+
+# DSB noise figure of both paths, and the worse of the two
+proc measure::iq_nf_dsb {i_density q_density rload i_gain_db q_gain_db} {
+    set figures [dict create]
+    dict set figures nf_dsb_i_db [nf_dsb_db $i_density $rload $i_gain_db]
+    dict set figures nf_dsb_q_db [nf_dsb_db $q_density $rload $q_gain_db]
+    dict set figures nf_dsb_db [expr {max([dict get $figures nf_dsb_i_db], [dict get $figures nf_dsb_q_db])}]
+    return $figures
+}
+
+# resistor noise in .noise
+# A resistor into a noiseless load: the output and input-referred densities give the
+# divider's gain and so the resistance. The input-referred density over 4kTR is 1 for
+# a resistor that makes its full thermal noise.
+proc measure::thermal_noise_ratio {output_density input_density rload kelvin} {
+    foreach value [list $output_density $input_density] {
+        if {![wave::number $value] || $value <= 0} {
+            error "resistor noise density $value is not positive"
+        }
+    }
+    set gain [expr {sqrt($output_density / $input_density)}]
+    if {$gain >= 1.0} {
+        error "resistor divider gain $gain is not below 1"
+    }
+    set resistance [expr {$rload * (1.0 / $gain - 1.0)}]
+    return [expr {$input_density / (4.0 * 1.380649e-23 * $kelvin * $resistance)}]
+}
+
 # quadrature of two paths
 # The wanted sideband is the upper one (RF above the LO). The LO's Q leads I by 90 degrees
 # at the quad bases, so Q lags I by 90 degrees at the IF, and the chip's combiner is built
