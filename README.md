@@ -28,16 +28,17 @@ one for the I quad and one for the Q quad, and each unit has its own coupling ca
 from the coupler, so that no DC path joins two units: a unit is two npn13G2 instances,
 each with its own degeneration strip and its own sink, so that the kit's area mismatch
 of each instance averages and sets the split between the paths as little as it can. A
-three-stage RC polyphase drives the two quads in quadrature from the LO port, and each
-path has its own loads, DAC, followers at 3.0 mA a side, comparator, level shifters and
-SAR. The chip combines the two IF outputs with a 90 degree combiner for the upper
+three-stage RC polyphase feeds the two quads in quadrature from the LO port through an
+LO amplifier a quad, which restores the drive that the polyphase costs, and each path
+has its own loads, DAC, followers at 2.2 mA a side, comparator, level shifters and SAR. The chip combines the two IF outputs with a 90 degree combiner for the upper
 sideband (RF above the LO), for which Q lags I by 90 degrees.
 
 ```
                                             bq_iq_core                                 bq_iq_buffer
  rf ─▶ bq_coupler ─┬─ Cc ─▶ I unit (2 × CB, RE, sink) ─▶ I quad ─▶ I loads, I DAC ─▶ followers ─▶ ifip, ifin
      (each side)   └─ Cc ─▶ Q unit (2 × CB, RE, sink) ─▶ Q quad ─▶ Q loads, Q DAC ─▶ followers ─▶ ifqp, ifqn
- lop, lon ─ Cl ─▶ termination ─▶ bq_lo_quadrature (3-stage RC polyphase) ─▶ I and Q quad bases
+ lop, lon ─ Cl ─▶ termination ─▶ bq_lo_quadrature (3-stage RC polyphase) ─┬─▶ bq_lo_amplifier ─▶ I quad bases
+                                                                        └─▶ bq_lo_amplifier ─▶ Q quad bases
         bq_bias: PTAT core of 8 units against 32, reference diode, mirrors, replicas, shared by both paths
         bq_comparator, bq_levelshift ×7 and a bq_sar for each path (rtl/bq_iq_sar.sv), on one clock and one reset
 ```
