@@ -144,9 +144,12 @@ spread are in `doc/records/contributors_balance.txt`, `contributors_quadrature.t
 image rejection of at least 34.49 dB in all 60 samples (35.91 at typical, 34.49 at
 slow_cold, 36.92 at fast_hot) and supply current of 14.11 to 15.00 mA over the 20 at
 typical, within 16 mA in every one. With seeds other than CI's, the quadrature error
-read up to 0.94 degrees at typical (`doc/lo_quadrature.rst`). The LO drive at the quads
-is still short: the gain falls 2.95 dB from 0 to -6 dBm of LO at typical, open in
-`signoff/pending` with what is not built yet.
+read up to 0.94 degrees at typical (`doc/lo_quadrature.rst`). With the LO amplifiers the
+lesser path's gain falls 0.29 dB from 0 to -6 dBm of LO at slow_cold and 0.42 dB at
+typical, where the first IQ pair lost 2.50 and 2.95 dB (`doc/records/iq_lo_slow_cold.txt`,
+`doc/records/iq_lo.txt`, schematic, commit ea299b9). The amplifier pair's own area
+mismatch now sets most of the quadrature spread, 0.89 degree at worst on CI's samples at
+slow_cold (`doc/design_notes.rst`, LO amplifiers).
 
 All seven planted faults were caught: `tests/faults/coupling_cap_digit.patch` by s11
 (-1.56 dB), `tests/faults/lo_coupling_cap_digit.patch` by model_agreement (8.45 dB at
