@@ -450,9 +450,12 @@ rejection stays at 51.7 dB or more over the same band and the least gain is 7.37
 
 .. image:: records_iq_gain_rf.png
 
-Image rejection against LO drive at typical: 59.4 to 61.9 dB from -6 to +3 dBm, while the
-gain falls to 6.35 dB at -6 dBm, 2.95 dB below its figure at 0 dBm. The LO drive is open
-(design review R36 and R41).
+Against LO drive, with the LO amplifiers, the lesser path's gain at typical reads 9.15,
+9.43, 9.56, 9.63 and 9.66 dB at -6, -3, 0, +3 and +6 dBm, 0.42 dB from 0 to -6 dBm, with
+image rejection of 53.99 to 59.87 dB (``doc/records/iq_lo.txt``). At slow_cold it falls
+0.29 dB from 0 to -6 dBm (8.35 to 8.06 dB, ``doc/records/iq_lo_slow_cold.txt``). The first
+IQ pair, without the amplifiers, lost 2.95 dB at typical and 2.50 dB at slow_cold over
+the same fall. Both records are from the schematic at commit ea299b9.
 
 .. image:: records_iq_irr_lo.png
 

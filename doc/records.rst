@@ -346,11 +346,16 @@ The gain falls from 9.90 dB (fast_hot, 8 GHz) to 7.84 dB (slow_cold, 12 GHz).
 
 .. image:: records_iq_gain_rf.png
 
-Against LO drive at typical the image rejection moves only from 59.4 to 61.9 dB between
--6 and +3 dBm, but the gain falls from 9.77 dB at +3 dBm to 9.31 dB at 0 dBm and 6.35 dB
-at -6 dBm, because the polyphase leaves the quads about 170 mV of differential drive at
-0 dBm. The single converter loses only 0.34 dB over the same fall. The LO drive is open
-(design review R36 and R41, ``signoff/pending``).
+Against LO drive, with the LO amplifiers in place, the lesser path's gain at typical
+reads 9.15 dB at -6 dBm, 9.56 dB at 0 dBm and 9.66 dB at +6 dBm, 0.42 dB from 0 to -6 dBm,
+and at slow_cold 8.06 dB at -6 dBm against 8.35 dB at 0 dBm, 0.29 dB
+(``doc/records/iq_lo.txt``, ``doc/records/iq_lo_slow_cold.txt``, schematic, commit
+ea299b9). The first IQ pair, whose polyphase drove the quads directly with about 170 mV,
+lost 2.95 dB at typical and 2.50 dB at slow_cold over the same fall. The image rejection
+stays above 52 dB at both corners. The gain against RF above and the crossing and
+mismatch records below are those of the first IQ pair and were not run again with the
+amplifiers. Single runs at 0 dBm read the lesser gain 0.08 to 0.45 dB above the first IQ
+pair's (typical and fast_hot at 10 GHz, slow_cold at 10 and 12 GHz).
 
 .. image:: records_iq_irr_lo.png
 
