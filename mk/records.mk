@@ -83,4 +83,4 @@ record_calibration_mc:
 
 # gnuplot-nox draws the pictures from the tables alone, so no simulation runs here
 plots:
-	$(TCLSH) tools/plot_records.tcl -records $(RECORD_TABLES) -out doc -work $(RECORD_OUT)/plots
+	$(TCLSH) tools/plot_records.tcl -records $(RECORD_TABLES) -iq $(IQ_PLOT_TABLES) -out doc -work $(RECORD_OUT)/plots

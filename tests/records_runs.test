@@ -99,6 +99,34 @@ test header-failed {a failure is kept on one line of the header} -body {
     dict get [records::header s11 cmd {typical} today {} [list "typical: ngspice reported\n'Error'"]] status
 } -result {failed: typical: ngspice reported 'Error'}
 
+test header-commit {the header names the commit that the record ran on} -body {
+    dict get [records::header s11 cmd {typical} today {schematic} {} 5b9c9b1] commit
+} -result 5b9c9b1
+
+test header-commit-own {without a commit given, the header reads the project's own} -body {
+    set commit [exec git -C $root rev-parse --short HEAD]
+    string match "$commit*" [dict get [records::header s11 cmd {typical} today {schematic} {}] commit]
+} -result 1
+
+test commit-clean {a design without changes is named by its commit alone} -body {
+    records::commit_label 5b9c9b1 ""
+} -result 5b9c9b1
+
+test commit-changed {changes to the cells or benches are marked} -body {
+    records::commit_label 5b9c9b1 " M cells/bq_iq_core.spice\n"
+} -result {5b9c9b1 with uncommitted changes to cells or benches}
+
+# the scratch folder lies inside the project's repository, so this one is made in /tmp
+test commit-no-repository {a record outside a git repository fails} -setup {
+    set records::root [file join /tmp records_no_repository_[pid]]
+    file mkdir $records::root
+} -body {
+    records::design_commit
+} -cleanup {
+    file delete -force $records::root
+    set records::root $root
+} -returnCodes error -match glob -result {no git commit for the record*}
+
 # two-tone intercept
 set tone_figures {low_in_dbm high_in_dbm low_if_dbm high_if_dbm im3_low_if_dbm im3_high_if_dbm iip3_low_dbm iip3_high_dbm iip3_dbm}
 
@@ -131,6 +159,40 @@ test compression-known {the 1 dB point from rows given top level first, past a f
 test compression-none {a sweep that stays within 1 dB says so} -body {
     records::compression [list {typical -30 10.0 10 1.1 1.7 ok} {typical -20 9.8 10 1.1 1.7 ok}]
 } -match glob -result {not found: the gain stays within 1.0 dB*}
+
+# compression of the IQ pair, on its lesser path
+set iq_figures [dict get $records::kinds iq_compression figures]
+
+test lesser-path-i {the I path is taken where its gain is the lower} -body {
+    records::lesser_path [list {typical -30 9.1 9.3 0.2 0.1 60 2.9 5.0 ok}] $iq_figures
+} -result {{typical -30 9.1 ok}}
+
+test lesser-path-q {the Q path is taken where its gain is the lower} -body {
+    records::lesser_path [list {typical -30 9.3 9.1 -0.2 0.1 60 2.9 5.0 ok}] $iq_figures
+} -result {{typical -30 9.1 ok}}
+
+test lesser-path-failed {a failed run stays failed} -body {
+    records::lesser_path [list {typical -8 - - - - - - 5.0 failed}] $iq_figures
+} -result {{typical -8 - failed}}
+
+# each path crosses 1 dB below its own small-signal gain at a different level, and the
+# point is the lesser path's, whichever path that is at each level
+test iq-compression-known {the 1 dB point of the lesser path} -body {
+    set rows [list {typical -30 10.0 10.2 0 0 60 2.9 5 ok} {typical -14 9.6 9.4 0 0 60 2.1 5 ok} \
+        {typical -12 9.2 8.9 0 0 60 1.7 5 ok} {typical -10 8.4 8.6 0 0 60 1.3 5 ok}]
+    records::compression [records::lesser_path $rows $iq_figures]
+} -result {-12.40 dBm available at the input, small-signal gain 10.0 dB at -30 dBm}
+
+test follower-at-point {the follower current is read between the levels around the point} -body {
+    set rows [list {typical -30 10.0 10.2 0 0 60 2.9 5 ok} {typical -12 9.2 8.9 0 0 60 1.7 5 ok} \
+        {typical -10 8.4 8.6 0 0 60 1.3 5 ok} {typical -8 - - - - - - 5 failed}]
+    records::follower_at $rows $iq_figures -11.5
+} -result {1.600 mA at the compression point, lowest of the sweep 1.3 mA at -10 dBm}
+
+test follower-outside {a point beyond the sweep has no follower current} -body {
+    records::follower_at [list {typical -30 10.0 10.2 0 0 60 2.9 5 ok} {typical -10 8.4 8.6 0 0 60 1.3 5 ok}] \
+        $iq_figures -6
+} -returnCodes error -result {the point -6 dBm lies outside the sweep}
 
 # plots
 test plot-source {the source kind comes first in the header} -body {
@@ -190,6 +252,25 @@ test plot-iq-no-gain {a record whose every run failed gives no gain plot} -body 
     plot::iq_gain_rf [iq_table iq_failed.txt {{typical 8 - - -}}]
 } -returnCodes error -match glob -result {*has no gain of either path}
 
+proc iq_lo_table {name corner rows} {
+    set text "# record: iq_lo\n# command: c\n# corner: $corner\n# date: d2\n# source: schematic\n# status: complete\n"
+    append text "corner lo_dbm gain_i_db gain_q_db\n" [join $rows \n] \n
+    records::read_table [write $name $text]
+}
+
+test plot-lesser-series {the lesser path is taken at each drive, without the failed run} -body {
+    plot::lesser_series [iq_lo_table iq_lo_lesser.txt typical {{typical 0 9.3 9.2} {typical -6 6.3 6.4} {typical 3 - -}}] typical lo_dbm
+} -result {{-6 6.3} {0 9.2}}
+
+test plot-gain-lo-variants {the single converter and each IQ corner give a line, and every record is named} -body {
+    set single [records::read_table [write single_lo.txt "# record: gain_lo\n# command: c\n# corner: typical\n# date: d1\n# source: extracted core (x)\n# status: complete\ncorner lo_dbm gain_db\ntypical -6 9.9\ntypical 0 10.3\n"]]
+    set typical [iq_lo_table iq_lo_t.txt typical {{typical -6 6.3 6.4} {typical 0 9.3 9.2}}]
+    set cold [iq_lo_table iq_lo_sc.txt slow_cold {{slow_cold -6 4.1 4.0} {slow_cold 0 7.9 7.8}}]
+    set text [plot::gain_lo_variants $single [list $typical $cold]]
+    list [regexp -all {with linespoints} $text] [regexp {title "IQ pair, lesser path, slow_cold"} $text] \
+        [lmap name {single_lo iq_lo_t iq_lo_sc} {regexp "set label \\d \"\[^\"\]*from \[^\"\]*/$name.txt" $text}]
+} -result {3 1 {1 1 1}}
+
 test plot-iq-mismatch {the histogram counts the samples of every corner and names the corners} -body {
     set text "# record: iq_mismatch\n# command: c\n# corner: typical, slow_cold\n# date: d\n# source: schematic (x)\n# status: complete\n"
     append text "corner sample irr_db\ntypical 1 41.2\ntypical 2 -\nslow_cold 1 33.1\nslow_cold 2 35.6\n"
@@ -246,18 +327,24 @@ test two-tone-record {a two-tone record writes its table and its spectrum from i
             log [file join $::scratch two_tone_record out.log] date "2026-01-01 00:00 UTC" minutes 0.1]
     }
     set records::root /
+    rename records::design_commit records::design_commit_saved
+    proc records::design_commit {} {
+        return 5b9c9b1
+    }
 } -body {
     set table [file join $scratch two_tone_record two_tone.txt]
     set failures [records::transistors two_tone typical -20 1 $out $table]
     set read [records::read_table $table]
     set spectrum [records::read_table [file join $scratch two_tone_record two_tone_spectrum.txt]]
-    list $failures [dict get $read header status] [llength [dict get $read rows]] \
+    list $failures [dict get $read header status] [dict get $read header commit] [llength [dict get $read rows]] \
         [lindex [dict get $read rows] 0 end] [llength [dict get $spectrum rows]]
 } -cleanup {
     set records::root $root
     rename records::simulate {}
     rename records::simulate_saved records::simulate
-} -result {{} complete 1 ok 3}
+    rename records::design_commit {}
+    rename records::design_commit_saved records::design_commit
+} -result {{} complete 5b9c9b1 1 ok 3}
 
 file delete -force $scratch
 cleanupTests

@@ -197,6 +197,60 @@ proc plot::iq_irr_lo {table} {
         [corner_lines $table lo_dbm irr_db 30 "at least 30 dB"]
 }
 
+# x and the lesser of the two paths' gains, for the rows of one corner that have both
+proc plot::lesser_series {table corner x} {
+    set points {}
+    set selected [records::select $table corner $corner]
+    foreach xv [records::column $selected $x allow] i [records::column $selected gain_i_db allow] \
+            q [records::column $selected gain_q_db allow] {
+        if {"-" in [list $xv $i $q]} continue
+        lappend points [list $xv [expr {min($i, $q)}]]
+    }
+    return [lsort -real -index 0 $points]
+}
+
+# the single converter beside the IQ pair's lesser path, one caption line a record
+proc plot::gain_lo_variants {single iq_tables} {
+    variable colours
+    variable generator
+    set series {}
+    foreach corner [lsort -unique [records::column $single corner]] {
+        lappend series $single [series $single $corner lo_dbm gain_db] "bq_downconverter, $corner" 1 $corner
+    }
+    foreach table $iq_tables {
+        foreach corner [lsort -unique [records::column $table corner]] {
+            lappend series $table [lesser_series $table $corner lo_dbm] "IQ pair, lesser path, $corner" 2 $corner
+        }
+    }
+    set tables [list $single {*}$iq_tables]
+    set lines [llength $tables]
+    set text [preamble $single "Conversion gain against LO drive, both variants, 10 GHz RF, 9.9 GHz LO" \
+        "LO power available into 100 ohm differential, dBm" "conversion gain, dB"]
+    append text \n "set bmargin [expr {4 + $lines}]" \n "set key bottom right" \n "set yrange \[0:*\]"
+    set index 0
+    foreach table $tables {
+        set words [caption $table]
+        if {$index} {
+            set words "and from [string range $words [string length "$generator from "] end]"
+        }
+        set y [format %.3f [expr {0.02 + 0.03 * ($lines - 1 - $index)}]]
+        append text \n "set label [expr {$index + 1}] [Quote $words] at screen 0.01, screen $y font 'sans,7'"
+        incr index
+    }
+    set curves {}
+    set index 0
+    foreach {table points name dash corner} $series {
+        if {![llength $points]} {
+            error "record [dict get $table path] has no gain at $corner"
+        }
+        append text \n [block series$index $points]
+        lappend curves "\$series$index with linespoints dt $dash lw 2 pt 7 ps 0.6 lc rgb '[dict get $colours $corner]' title [Quote $name]"
+        incr index
+    }
+    lappend curves "6 with lines dt 3 lw 1.5 lc rgb '#555555' title 'specification, at least 6 dB'"
+    append text \n "plot [join $curves {, }]"
+}
+
 # a column's values from the runs that gave one, and their bins at the bins' middles
 proc plot::bins {table column width} {
     set values [lsearch -all -inline -not -exact [records::column $table $column allow] -]
@@ -253,6 +307,7 @@ proc plot::render {script png workdir} {
 if {[info script] eq $::argv0} {
     set options {
         {records.arg "doc/records" "folder of the record tables"}
+        {iq.arg "doc/records" "folder of the IQ pair's LO records beside the single converter's"}
         {out.arg "doc" "folder for the pictures"}
         {work.arg "build/records/plots" "folder for the gnuplot scripts"}
         {level.arg "-24" "tone level of the spectrum, dBm a tone"}
@@ -292,6 +347,21 @@ if {[info script] eq $::argv0} {
         } else {
             puts "plot $png from $transistor_name and $model_name"
         }
+    }
+
+    set png [file join $option(out) records_gain_lo_variants.png]
+    set iq_names {iq_lo.txt iq_lo_slow_cold.txt}
+    if {[catch {
+        set single [records::read_table [file join $option(records) gain_lo.txt] {corner lo_dbm gain_db}]
+        set iq_tables [lmap name $iq_names {
+            records::read_table [file join $option(iq) $name] {corner lo_dbm gain_i_db gain_q_db}
+        }]
+        plot::render [plot::gain_lo_variants $single $iq_tables] $png $option(work)
+    } message]} {
+        puts stderr "plot $png: $message"
+        set failed 1
+    } else {
+        puts "plot $png from [join [list [file join $option(records) gain_lo.txt] {*}[lmap name $iq_names {file join $option(iq) $name}]] { and }]"
     }
 
     foreach {name columns command png} $plots {

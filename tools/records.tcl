@@ -26,7 +26,9 @@ namespace eval records {
         iq_gain_rf {config signoff/bq_iq.toml bench iq_conversion parameter rf_ghz
             figures {gain_i_db gain_q_db ratio_db error_deg irr_db}}
         iq_lo {config signoff/bq_iq.toml bench iq_conversion parameter lo_dbm
-            figures {gain_i_db gain_q_db ratio_db error_deg irr_db}}
+            figures {gain_i_db gain_q_db ratio_db error_deg irr_db follower_min_ma}}
+        iq_compression {config signoff/bq_iq.toml bench iq_conversion parameter rf_dbm
+            figures {gain_i_db gain_q_db ratio_db error_deg irr_db follower_min_ma}}
         iq_mismatch {config signoff/bq_iq.toml bench iq_chain parameter {} samples 20
             figures {irr_db ratio_db error_deg operating_offset_mv offset_mv gain_db supply_ma}}
     }
@@ -561,6 +563,7 @@ proc records::transistors {kind corners values jobs out table} {
         error "record $kind takes [expr {$parameter eq "" ? "no sweep" : "a sweep of $parameter"}]"
     }
     set at [expr {$parameter eq "" ? "" : "$parameter=[join $values ,]"}]
+    set commit [design_commit]
     set run [simulate $config $bench $corners $at $samples $jobs $out]
 
     set failures {}
@@ -594,7 +597,7 @@ proc records::transistors {kind corners values jobs out table} {
         iq_mismatch {list corner sample {*}$figures run_min status}
         default {list corner $parameter {*}$figures run_min status}
     }]
-    set header [header $kind [dict get $run command] $corners [dict get $run date] $sources $failures]
+    set header [header $kind [dict get $run command] $corners [dict get $run date] $sources $failures $commit]
     if {[llength $worst]} {
         dict set header worst "[join $worst {, }] (the bench's own s11_db and s11_worst_ghz)"
     }
@@ -603,6 +606,16 @@ proc records::transistors {kind corners values jobs out table} {
     }
     if {$kind eq "compression"} {
         dict set header p1db [compression $rows]
+    }
+    if {$kind eq "iq_compression"} {
+        set lesser [lesser_path $rows $figures]
+        dict set header p1db "[compression $lesser], lesser path"
+        set good [lsearch -all -inline -exact -index end $lesser ok]
+        if {[catch {records::compression_point [lmap row $good {lindex $row 1}] [lmap row $good {lindex $row 2}]} point]
+                || [catch {follower_at $rows $figures $point} follower]} {
+            set follower "not found"
+        }
+        dict set header follower_min $follower
     }
     if {[llength $missed]} {
         dict set header rows_missed [join $missed "; "]
@@ -656,6 +669,53 @@ proc records::compression {rows} {
     return [format "%.2f dBm available at the input, small-signal gain %s dB at %s dBm" $point [lindex $small 2] [lindex $small 1]]
 }
 
+# the IQ pair compresses where its lesser path does, so each row becomes its level and
+# the lesser of its two gains
+proc records::lesser_path {rows figures} {
+    set i [lsearch -exact $figures gain_i_db]
+    set q [lsearch -exact $figures gain_q_db]
+    if {$i < 0 || $q < 0} {
+        error "the figures name no gain_i_db and gain_q_db"
+    }
+    set lesser {}
+    foreach row $rows {
+        set values [lrange $row 2 end-2]
+        set gains [list [lindex $values $i] [lindex $values $q]]
+        if {[lindex $row end] ne "ok" || "-" in $gains} {
+            lappend lesser [list [lindex $row 0] [lindex $row 1] - failed]
+            continue
+        }
+        lappend lesser [list [lindex $row 0] [lindex $row 1] [tcl::mathfunc::min {*}$gains] ok]
+    }
+    return $lesser
+}
+
+# lowest follower current at the compression point, interpolated between the levels
+# around it, beside the lowest of the whole sweep
+proc records::follower_at {rows figures point} {
+    set column [lsearch -exact $figures follower_min_ma]
+    set points {}
+    foreach row $rows {
+        if {[lindex $row end] ne "ok"} continue
+        lappend points [list [lindex $row 1] [lindex $row [expr {$column + 2}]]]
+    }
+    set points [lsort -real -index 0 $points]
+    if {[llength $points] < 2} {
+        error "fewer than two levels have a follower current"
+    }
+    if {$point < [lindex $points 0 0] || $point > [lindex $points end 0]} {
+        error "the point $point dBm lies outside the sweep"
+    }
+    foreach below [lrange $points 0 end-1] above [lrange $points 1 end] {
+        lassign $below l0 c0
+        lassign $above l1 c1
+        if {$point <= $l1} break
+    }
+    set at [expr {$c0 + ($c1 - $c0) * ($point - $l0) / ($l1 - $l0)}]
+    set lowest [lindex [lsort -real -index 1 $points] 0]
+    return [format "%.3f mA at the compression point, lowest of the sweep %s mA at %s dBm" $at [lindex $lowest 1] [lindex $lowest 0]]
+}
+
 proc records::missed_rows {log} {
     variable root
     set channel [open [file join $root $log] r]
@@ -664,7 +724,26 @@ proc records::missed_rows {log} {
     return [lmap line [regexp -all -inline -line {^row \S+, missed .*$} $text] {string trim $line}]
 }
 
-proc records::header {kind command corners date sources failures} {
+# commit of the design that a record ran on, marked when its cells or benches differ from it
+proc records::design_commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "no git commit for the record: $commit"
+    }
+    if {[catch {exec git -C $root status --porcelain -- cells benches} changes]} {
+        error "git status failed: $changes"
+    }
+    return [commit_label $commit $changes]
+}
+
+proc records::commit_label {commit changes} {
+    if {[string trim $changes] ne ""} {
+        append commit " with uncommitted changes to cells or benches"
+    }
+    return $commit
+}
+
+proc records::header {kind command corners date sources failures {commit ""}} {
     set kinds [lsort -unique $sources]
     set source [expr {[llength $kinds] == 1 ? [lindex $kinds 0] : [llength $kinds] == 0 ? "none (no run finished)" : "mixed: [join $kinds {, }]"}]
     if {$source eq "extracted core"} {
@@ -672,7 +751,7 @@ proc records::header {kind command corners date sources failures} {
     }
     set status [expr {[llength $failures] ? "failed: [string map {\n " "} [join $failures {; }]]" : "complete"}]
     return [dict create record $kind command $command corner [join $corners ", "] date $date \
-        source $source status $status]
+        commit [expr {$commit eq "" ? [design_commit] : $commit}] source $source status $status]
 }
 
 # model records
