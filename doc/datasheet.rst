@@ -455,7 +455,10 @@ Against LO drive, with the LO amplifiers, the lesser path's gain at typical read
 image rejection of 53.99 to 59.87 dB (``doc/records/iq_lo.txt``). At slow_cold it falls
 0.29 dB from 0 to -6 dBm (8.35 to 8.06 dB, ``doc/records/iq_lo_slow_cold.txt``). The first
 IQ pair, without the amplifiers, lost 2.95 dB at typical and 2.50 dB at slow_cold over
-the same fall. Both records are from the schematic at commit ea299b9.
+the same fall. Both records are from the schematic at commit ea299b9. The plot sets them
+beside the single converter's record at typical (extracted core).
+
+.. image:: records_gain_lo_variants.png
 
 .. image:: records_iq_irr_lo.png
 

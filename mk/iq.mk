@@ -8,8 +8,8 @@ IQ_GAIN_RF_GHZ := 8,9,10,11,12
 IQ_LO_DBM := -6,-4.5,-3,-1.5,0,1.5,3,4.5,6
 IQ_COMPRESSION_DBM = $(COMPRESSION_DBM)
 
-# the variants' LO plot reads the first IQ pair until the pair with LO amplifiers is recorded
-IQ_PLOT_TABLES := doc/records/first_iq_pair
+# the variants' LO plot reads the pair with LO amplifiers
+IQ_PLOT_TABLES := doc/records
 
 .PHONY: iq iq_records record_iq_gain_rf record_iq_lo record_iq_mismatch record_iq_crossing
 .PHONY: record_iq_lo_typical record_iq_lo_slow_cold
