@@ -7,7 +7,8 @@ delta-port S11 at -12.7 dB or better across the band. Its IIP3 on the transistor
 -1.05 dBm at typical, 0.21 dB below the model's, and the model's calibration leaves at
 most 2.84 mV of IF offset in 1,000 samples. The IQ pair keeps its image rejection at
 52.7 dB or more from 8 to 12 GHz at every corner and 51.7 dB or more at both passive
-crossings without mismatch, and at 34.5 dB or more in each of 60 mismatch samples over the three corners. These sweeps are too long for CI. Each is a make
+crossings without mismatch, and at 34.5 dB or more in each of 60 mismatch samples over the three corners. The first IQ pair, before its LO amplifiers, loses 2.96 dB of gain
+from 0 to -6 dBm of LO at typical and compresses at -12.59 dBm. These sweeps are too long for CI. Each is a make
 target of ``mk/records.mk`` that writes a table under ``doc/records/``, whose head gives
 the command, corner, date and source of its runs, and a failed run stays in the table
 as failed and makes the target exit non-zero. Every record below completed without a
@@ -137,6 +138,21 @@ fixed seed.
      - schematic
      - 2026-12-24 07:38
      - least IRR 51.7 dB (ff_wcs, 12 GHz), least gain 7.37 dB (ss_bcs, 12 GHz)
+
+   * - ``first_iq_pair/iq_lo.txt``, ``first_iq_pair/iq_lo_slow_cold.txt``
+     - ``record_iq_lo``
+     - ``signoff sim signoff/bq_iq.toml iq_conversion --at lo_dbm=-6,-4.5,-3,-1.5,0,1.5,3,4.5,6 -j 3``
+     - typical, slow_cold
+     - schematic
+     - 2026-12-24 14:13 and 14:24
+     - lesser gain falls 2.96 and 2.50 dB from 0 to -6 dBm of LO
+   * - ``first_iq_pair/iq_compression.txt``, ``first_iq_pair/iq_compression_slow_cold.txt``
+     - ``record_iq_compression``
+     - ``signoff sim signoff/bq_iq.toml iq_conversion --at rf_dbm=-30,-20,-17,-14,-12,-10,-8 -j 3``
+     - typical, slow_cold
+     - schematic
+     - 2026-12-24 14:41 and 14:57
+     - input 1 dB compression -12.59 and -14.06 dBm, followers at 0.23 and 0.16 mA there
 
 ``make records`` runs the transistor records of the single converter, ``make
 model_records`` those on the model and ``make iq_records`` those of the IQ pair, all
@@ -376,6 +392,181 @@ spread, one group of devices mismatched at a time, are in
 
 .. image:: records_iq_irr_histogram.png
 
+First IQ pair
+~~~~~~~~~~~~~
+
+The first IQ pair is the design whose polyphase drives the quad bases directly, before
+the LO amplifiers. Its records are kept in ``doc/records/first_iq_pair/`` so that those of
+the pair with LO amplifiers, which the same make targets write to ``doc/records/``, can
+stand beside them. Every figure below is from the schematic (every block of
+``bq_iq_downconverter`` as its schematic, no mismatch) of commit 5b9c9b1, run on
+2026-12-24 with three runs at a time and one ngspice thread a run, RF at 10 GHz and LO at
+9.9 GHz. The gain is that of the lesser path, and the follower current is the lowest
+emitter current of the four follower sides over the 20 ns window, which stays above zero
+while the followers are in class A. The copy of ``iq_gain_rf.txt`` in the same folder is
+the record given above. Its header has no commit line because it was written before the
+records gained one, and neither the cells nor the ``iq_conversion`` testbench changed
+between the commit that added it (d24757f) and 5b9c9b1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - command
+     - started (UTC)
+     - wall time, min
+     - core-minutes
+   * - LO drive, typical
+     - ``make IQ_RECORD_JOBS=3 IQ_RECORD_TABLES=doc/records/first_iq_pair record_iq_lo_typical``
+     - 14:13
+     - 10.9
+     - 32.4
+   * - LO drive, slow_cold
+     - ``make IQ_RECORD_JOBS=3 IQ_RECORD_TABLES=doc/records/first_iq_pair record_iq_lo_slow_cold``
+     - 14:24
+     - 12.9
+     - 37.2
+   * - compression, typical
+     - ``make IQ_RECORD_JOBS=3 IQ_RECORD_TABLES=doc/records/first_iq_pair record_iq_compression_typical``
+     - 14:41
+     - 15.8
+     - 37.9
+   * - compression, slow_cold
+     - ``make IQ_RECORD_JOBS=3 IQ_RECORD_TABLES=doc/records/first_iq_pair record_iq_compression_slow_cold``
+     - 14:57
+     - 14.3
+     - 34.0
+
+The core-minutes are the sum of the runs' own times in each table's ``run_min`` column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO, dBm
+     - -6
+     - -3
+     - 0
+     - +3
+     - +6
+   * - lesser gain, typical, dB
+     - 6.35
+     - 8.26
+     - 9.31
+     - 9.77
+     - 9.97
+   * - lesser gain, slow_cold, dB
+     - 5.76
+     - 7.46
+     - 8.27
+     - 8.61
+     - 8.75
+   * - image rejection, typical, dB
+     - 61.9
+     - 61.2
+     - 60.1
+     - 59.4
+     - 59.3
+   * - image rejection, slow_cold, dB
+     - 54.3
+     - 54.1
+     - 53.7
+     - 53.5
+     - 53.5
+   * - lowest follower current, typical, mA
+     - 2.64
+     - 2.56
+     - 2.52
+     - 2.50
+     - 2.48
+   * - lowest follower current, slow_cold, mA
+     - 2.12
+     - 2.05
+     - 2.01
+     - 2.00
+     - 1.99
+
+From 0 to -6 dBm of LO the lesser gain falls 2.96 dB at typical and 2.50 dB at
+slow_cold, against 0.34 dB for the single converter at typical, and at slow_cold it
+ends at 5.76 dB, below the specification's 6 dB. From 0 to +6 dBm it still rises
+0.66 and 0.48 dB, so the quads are short of full switching at the nominal drive. The two
+paths stay within 0.002 dB of each other at every drive, and the image rejection moves
+by less than 3 dB over the sweep. The followers' lowest current falls slightly as the
+drive rises, as the IF swing grows with the gain.
+
+.. image:: records_gain_lo_variants.png
+
+The picture reads the first IQ pair's tables through ``IQ_PLOT_TABLES`` in
+``mk/iq.mk``. The single converter's line is its extracted core at typical, the only
+corner of its LO record.
+
+``iq_compression`` sweeps ``rf_dbm`` over the levels of the single converter's
+compression record with the LO at 0 dBm. The 1 dB point is taken from the lesser path's
+gain and interpolated linearly as for the single converter, and the table's header gives
+the lowest follower current at that point, interpolated between the levels around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF, dBm
+     - -30
+     - -20
+     - -17
+     - -14
+     - -12
+     - -10
+     - -8
+   * - lesser gain, typical, dB
+     - 9.31
+     - 9.19
+     - 9.04
+     - 8.69
+     - 8.15
+     - 7.03
+     - 5.45
+   * - lesser gain, slow_cold, dB
+     - 8.27
+     - 8.09
+     - 7.86
+     - 7.26
+     - 6.26
+     - 4.74
+     - 2.99
+   * - lowest follower current, typical, mA
+     - 2.52
+     - 1.61
+     - 1.10
+     - 0.48
+     - 0.13
+     - 0.01
+     - cut off
+   * - lowest follower current, slow_cold, mA
+     - 2.01
+     - 1.12
+     - 0.64
+     - 0.15
+     - 0.02
+     - cut off
+     - cut off
+
+The input 1 dB compression point is -12.59 dBm at typical and -14.06 dBm at slow_cold,
+0.96 and 0.85 dB below the single converter's -11.63 and -13.21 dBm. The followers are
+still in class A at the point, but with little to spare. Their lowest current there is
+0.23 mA at typical and 0.16 mA at slow_cold, since the IF swing takes about 2.3 and
+1.9 mA of the 2.52 and 2.01 mA that they carry at -30 dBm. From -10 dBm up they are cut
+off or nearly so ("cut off" stands for the table's figures of -0.008 to -0.002 mA), and
+there the gain falls fastest. The two paths compress together, within 0.002 dB, and the image
+rejection moves by less than 0.6 dB over the sweep.
+
+Records not run
+~~~~~~~~~~~~~~~
+
+The first IQ pair's records of gain against LO drive and of compression were run at
+typical and slow_cold only, and none at fast_hot or at the crossings of passives against
+transistors. Neither record carries mismatch, and none ran on an extracted layout, since
+the IQ core is not drawn. The gain against RF was not run again for the first IQ pair's
+folder, which holds a copy of the earlier record. The pair with LO amplifiers has not been
+recorded yet.
+
 Run times
 ---------
 
@@ -404,4 +595,6 @@ times.
 
 A ``conversion`` run alone took 1.7 minutes at typical. The whole ``record_gain_rf`` took
 33 minutes of wall time, ``record_two_tone`` 9.4, ``record_gain_lo`` 9.2 and
-``record_compression`` 9.4. The model's power sweep took 10 s and its two-tone 6 s.
+``record_compression`` 9.4. The model's power sweep took 10 s and its two-tone 6 s. An ``iq_conversion`` run of the IQ pair took 3.0 to 6.1 minutes
+with three runs at once, and the first IQ pair's four records of LO drive and compression
+took 53.9 minutes of wall time and 141.5 core-minutes together.
