@@ -8,7 +8,8 @@ delta-port S11 at -12.7 dB or better across the band. Its IIP3 on the transistor
 most 2.84 mV of IF offset in 1,000 samples. The IQ pair keeps its image rejection at
 52.7 dB or more from 8 to 12 GHz at every corner and 51.7 dB or more at both passive
 crossings without mismatch, and at 34.5 dB or more in each of 60 mismatch samples over the three corners. The first IQ pair, before its LO amplifiers, loses 2.96 dB of gain
-from 0 to -6 dBm of LO at typical and compresses at -12.59 dBm. These sweeps are too long for CI. Each is a make
+from 0 to -6 dBm of LO at typical and compresses at -12.59 dBm; with the amplifiers the
+loss is 0.42 dB at typical and 0.29 dB at slow_cold. These sweeps are too long for CI. Each is a make
 target of ``mk/records.mk`` that writes a table under ``doc/records/``, whose head gives
 the command, corner, date and source of its runs, and a failed run stays in the table
 as failed and makes the target exit non-zero. Every record below completed without a
@@ -500,9 +501,9 @@ drive rises, as the IF swing grows with the gain.
 
 .. image:: records_gain_lo_variants.png
 
-The picture reads the first IQ pair's tables through ``IQ_PLOT_TABLES`` in
-``mk/iq.mk``. The single converter's line is its extracted core at typical, the only
-corner of its LO record.
+The picture reads the tables of the pair with LO amplifiers (``doc/records/iq_lo.txt``
+and ``iq_lo_slow_cold.txt``) through ``IQ_PLOT_TABLES`` in ``mk/iq.mk``. The single
+converter's line is its extracted core at typical, the only corner of its LO record.
 
 ``iq_compression`` sweeps ``rf_dbm`` over the levels of the single converter's
 compression record with the LO at 0 dBm. The 1 dB point is taken from the lesser path's
