@@ -12,7 +12,7 @@ xqp2 collector inp outp gnd npn13G2 Nx=1
 xqp3 collector inp outp gnd npn13G2 Nx=1
 xqp4 collector inp outp gnd npn13G2 Nx=1
 xqp5 collector inp outp gnd npn13G2 Nx=1
-xmp outp nbias gnd gnd sg13_hv_nmos w=176u l=1u ng=22 ; 11x reference, 2.2 mA at 27 C, class a beyond the 1.8 mA peak at p1db
+xmp outp nbias gnd gnd sg13_hv_nmos w=176u l=1u ng=22 ; 11x reference, 2.2 mA at 27 C, paid for by the lo amplifiers
 
 * negative side
 xqn1 collector inn outn gnd npn13G2 Nx=1 ; 5 units, 0.6 mA each
@@ -20,5 +20,5 @@ xqn2 collector inn outn gnd npn13G2 Nx=1
 xqn3 collector inn outn gnd npn13G2 Nx=1
 xqn4 collector inn outn gnd npn13G2 Nx=1
 xqn5 collector inn outn gnd npn13G2 Nx=1
-xmn outn nbias gnd gnd sg13_hv_nmos w=176u l=1u ng=22 ; 11x reference, 2.2 mA at 27 C, class a beyond the 1.8 mA peak at p1db
+xmn outn nbias gnd gnd sg13_hv_nmos w=176u l=1u ng=22 ; 11x reference, 2.2 mA at 27 C, paid for by the lo amplifiers
 .ends bq_iq_buffer
