@@ -462,7 +462,7 @@ beside the single converter's record at typical (extracted core).
 
 The input 1 dB compression point at typical is about -15.6 dBm with the followers at
 2.2 mA a side, 3 dB below the first IQ pair's -12.59 dBm, because the followers leave
-class A near -15 dBm (``doc/records/iq_compression.txt``, schematic, commit ea299b9).
+class A near -15 dBm (``doc/records/iq_compression.txt``, schematic, commit 519c62a).
 This misses the plan's 1 dB and is open in ``signoff/pending`` (iq_p1db). The slow_cold
 compression record was not run on this design.
 

@@ -502,7 +502,7 @@ fast_hot, so the row holds with a margin of about 0.1 degree at slow_cold.
 *Followers cut off before the compression point.* The IQ pair's input 1 dB compression
 point at typical fell from -12.59 dBm in the first IQ pair (followers at 3.0 mA a side)
 to about -15.6 dBm with the followers at 2.2 mA (``make record_iq_compression_typical``,
-schematic, commit ea299b9, interpolated between -17 and -14 dBm), 3 dB where the plan
+schematic, commit 519c62a, interpolated between -17 and -14 dBm), 3 dB where the plan
 allows 1. The lowest follower current reads 0.37 mA at -17 dBm and 0.04 mA at -14 dBm, so
 the followers leave class A before the gain has fallen by 1 dB. The first IQ pair's
 followers were already down to 0.23 mA at its compression point, so the plan's premise of
