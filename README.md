@@ -121,18 +121,20 @@ reads a phase error near 180 degrees and fails.
 
 | row | limit | worst figure | where | runs | status |
 |---|---|---|---|---|---|
-| iq_gain | at least 6 dB, lesser path | 8.11 dB | slow_cold, sample 1 | `iq_chain`, 3 corners × 2 samples | met |
-| iq_irr | at least 30 dB | 43.61 dB | slow_cold, sample 2 | same runs | met |
+| iq_gain | at least 6 dB, lesser path | 8.20 dB | slow_cold, sample 2 | `iq_chain`, 3 corners × 2 samples | met |
+| iq_irr | at least 30 dB | 46.70 dB | slow_cold, sample 2 | same runs | met |
 | iq_offset | at most 8 mV, after done at 1 GHz | 1.42 mV | fast_hot, sample 2 | same runs | met |
-| iq_operating_offset | at most 8 mV, at 9.9 GHz | 1.73 mV | fast_hot, sample 2 | same runs | met |
-| iq_cycles | at most 10 | 9 | fast_hot, sample 1 | same runs | met |
-| iq_vce_max | at most 1.5 V | 1.082 V | slow_cold, sample 1 | same runs | met |
-| iq_supply | at most 16 mA | 14.82 mA (14.29 to 14.82) | typical, sample 1 | `iq_supply`, typical × 10 samples | met |
-| iq_supply_nominal | at most 16 mA | 14.57 mA | typical, no mismatch | `iq_supply` | met |
-| iq_quadrature | at most 1 degree, 7.9 to 12 GHz | 0.693 degrees | fast_hot, sample 5 | `iq_quadrature`, 3 corners × 10 samples | met |
-| iq_balance | at most 0.4 dB, 8 to 12 GHz | 0.186 dB | slow_cold, sample 9 | `iq_balance`, 3 corners × 10 samples | met |
-| iq_balance_phase | at most 1 degree, 8 to 12 GHz | 0.471 degrees | slow_cold, sample 6 | same runs | met |
-| iq_s11 | at most -9 dB, 8 to 12 GHz | -11.93 dB | slow_cold, sample 1 | `iq_match`, 3 corners × 10 samples | met |
+| iq_operating_offset | at most 8 mV, at 9.9 GHz | 5.54 mV | fast_hot, sample 1 | same runs | met |
+| iq_cycles | at most 10 | 9 | slow_cold, sample 1 | same runs | met |
+| iq_vce_max | at most 1.5 V | 1.155 V | fast_hot, sample 1 | same runs | met |
+| iq_supply | at most 16 mA | 14.94 mA (14.24 to 14.94) | typical, sample 8 | `iq_supply`, typical × 10 samples | met |
+| iq_supply_nominal | at most 16 mA | 14.58 mA | typical, no mismatch | `iq_supply` | met |
+| iq_quadrature | at most 1 degree, 7.9 to 12 GHz, through the LO amplifiers | 0.888 degrees | slow_cold, sample 1 | `iq_quadrature`, 3 corners × 10 samples | met |
+| iq_balance | at most 0.4 dB, 8 to 12 GHz | 0.310 dB | slow_cold, sample 1 | `iq_balance`, 3 corners × 10 samples | met |
+| iq_balance_phase | at most 1 degree, 8 to 12 GHz | 0.310 degrees | slow_cold, sample 8 | same runs | met |
+| iq_s11 | at most -9 dB, 8 to 12 GHz | -11.92 dB | slow_cold, sample 8 | `iq_match`, 3 corners × 10 samples | met |
+| iq_lo_isolation | at least 30 dB, LO at 8, 10 and 12 GHz | 97.28 dB | typical, 12 GHz, sample 1 | `iq_lo_isolation`, 3 corners × 3 LO × 2 samples | met |
+| iq_nf_dsb (stretch) | at most 14 dB, estimate from .noise with the LO frozen | 9.16 dB | fast_hot | `iq_noise`, 3 corners | met |
 
 The two paths are matched by design: each CB unit is DC-isolated with its own coupling
 capacitor and sinks, and is two instances with their own 98 ohm strips; the PTAT core is
@@ -191,6 +193,18 @@ one after the other while `make` ran beside them. The core-minutes below are pri
 | | | iq_supply | 11 | 1.2 | 0.1 |
 | `make` on its own clone | beside `make check` | chain at typical | 1 | 5.0 | 5.0 |
 | total | 25 min 8 s | | | 163.1 in the configurations | |
+
+The IQ rows above are from a fourth whole `.ci/run`, on a clean clone of commit 96d4a22
+with the LO amplifiers, which ended `SIGNOFF PASS` on all three configurations, passed
+`make` on its own clone and 300 of 300 tests, in 42 min 59 s. It ran while a
+compression record of three runs and other processes loaded the machine, and read
+280.9 core-minutes (193.3 in the single converter's configuration, 87.2 in the IQ
+configuration, iq_chain 55.8 of them, iq_lo_isolation 2.3, iq_noise 1.1) with 215.4
+CPU minutes by `time`, over both budgets of 180 and 65. The single converter's 193.3
+against 108.9 to 129.4 on the same design shows the load, and the table above is still
+that of commit a3febca. The miss stands in `signoff/pending` (iq_run_time).
+`iq_lo_isolation` was timed on one corner before it joined (1.0 core-minute for its six
+runs at slow_cold) and `iq_noise` likewise (0.5 core-minute at fast_hot).
 
 `iq_supply` was timed on one corner before it joined: 0.1 core-minute a run. A run of
 the IQ configuration alone, on the same machine (`signoff run signoff/bq_iq.toml`, 7 min
