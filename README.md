@@ -114,8 +114,9 @@ were met at every corner on the extracted layout.
 
 `signoff/bq_iq.toml` repeats the corners of the locked limits and keeps the
 specification's limit on every row that has a counterpart there. Image rejection,
-quadrature error and path balance have limits of the project's own. Every figure is from
-the schematic. Every row is read against the wanted upper sideband, for which Q lags I
+quadrature error and path balance have limits of the project's own. Every figure in the
+table below is from the schematic, in the whole `.ci/run` of commit 96d4a22 with the LO
+amplifiers, whose run time is given under the run-time table. Every row is read against the wanted upper sideband, for which Q lags I
 by 90 degrees at the IF (Q leads I at the quad bases), so a pair with I and Q crossed
 reads a phase error near 180 degrees and fails.
 
