@@ -463,8 +463,10 @@ beside the single converter's record at typical (extracted core).
 The input 1 dB compression point at typical is about -15.6 dBm with the followers at
 2.2 mA a side, 3 dB below the first IQ pair's -12.59 dBm, because the followers leave
 class A near -15 dBm (``doc/records/iq_compression.txt``, schematic, commit 519c62a).
-This misses the plan's 1 dB and is open in ``signoff/pending`` (iq_p1db). The slow_cold
-compression record was not run on this design.
+At slow_cold it is -16.73 dBm against the first IQ pair's -14.06 dBm
+(``doc/records/iq_compression_slow_cold.txt``, schematic, commit 430d6d1, the same
+cells). This misses the plan's 1 dB at both corners and is open in ``signoff/pending``
+(iq_p1db).
 
 .. image:: records_iq_irr_lo.png
 
