@@ -610,9 +610,7 @@ proc records::transistors {kind corners values jobs out table} {
     if {$kind eq "iq_compression"} {
         set lesser [lesser_path $rows $figures]
         dict set header p1db "[compression $lesser], lesser path"
-        set good [lsearch -all -inline -exact -index end $lesser ok]
-        if {[catch {records::compression_point [lmap row $good {lindex $row 1}] [lmap row $good {lindex $row 2}]} point]
-                || [catch {follower_at $rows $figures $point} follower]} {
+        if {[catch {compression_level $lesser} point] || [catch {follower_at $rows $figures $point} follower]} {
             set follower "not found"
         }
         dict set header follower_min $follower
@@ -660,11 +658,17 @@ proc records::intercept {rows figures} {
         $mean [join $following ", "] $slopes]
 }
 
-proc records::compression {rows} {
+# compression point of the rows that ran, each row its corner, level and gain
+proc records::compression_level {rows} {
     set good [lsearch -all -inline -exact -index end $rows ok]
-    if {[catch {records::compression_point [lmap row $good {lindex $row 1}] [lmap row $good {lindex $row 2}]} point]} {
+    return [records::compression_point [lmap row $good {lindex $row 1}] [lmap row $good {lindex $row 2}]]
+}
+
+proc records::compression {rows} {
+    if {[catch {records::compression_level $rows} point]} {
         return "not found: $point"
     }
+    set good [lsearch -all -inline -exact -index end $rows ok]
     set small [lindex [lsort -real -index 1 $good] 0]
     return [format "%.2f dBm available at the input, small-signal gain %s dB at %s dBm" $point [lindex $small 2] [lindex $small 1]]
 }
