@@ -12,7 +12,7 @@ xqp2 collector inp outp gnd npn13G2 Nx=1
 xqp3 collector inp outp gnd npn13G2 Nx=1
 xqp4 collector inp outp gnd npn13G2 Nx=1
 xqp5 collector inp outp gnd npn13G2 Nx=1
-xmp outp nbias gnd gnd sg13_hv_nmos w=176u l=1u ng=22 ; 11x reference, 2.2 mA at 27 C, paid for by the lo amplifiers
+xmp outp gatep gnd gnd sg13_hv_nmos w=176u l=1u ng=22 ; 11x reference, 2.2 mA at 27 C, paid for by the lo amplifiers
 
 * negative side
 xqn1 collector inn outn gnd npn13G2 Nx=1 ; 5 units, 0.6 mA each
@@ -20,5 +20,17 @@ xqn2 collector inn outn gnd npn13G2 Nx=1
 xqn3 collector inn outn gnd npn13G2 Nx=1
 xqn4 collector inn outn gnd npn13G2 Nx=1
 xqn5 collector inn outn gnd npn13G2 Nx=1
-xmn outn nbias gnd gnd sg13_hv_nmos w=176u l=1u ng=22 ; 11x reference, 2.2 mA at 27 C, paid for by the lo amplifiers
+xmn outn gaten gnd gnd sg13_hv_nmos w=176u l=1u ng=22 ; 11x reference, 2.2 mA at 27 C, paid for by the lo amplifiers
+
+* active pull-down
+* each sink's gate takes the opposite output through a capacitor, so the side that falls
+* sinks more and the side that rises sinks less: the sinks carry most of the load's
+* if current and the followers stay class a well past the 1 dB compression point on
+* 2.2 mA. At dc the gates sit at nbias, so the bias and the offset are the class a
+* followers'. The coupling is positive feedback for the differential signal, through
+* two follower output impedances of a few tens of ohms, and negative for the common mode.
+xcgp outn gatep cap_cmim w=50u l=50u ; 3.75 pF, five times the sink's gate with its miller part: 84% of the output reaches it at 100 mhz
+xcgn outp gaten cap_cmim w=50u l=50u
+xrgp nbias gatep gnd rppd w=1u l=12u ; 3.2 kohm, 14 ns with the capacitors: a calibration step settles within one 50 ns sar period, 11 mhz corner
+xrgn nbias gaten gnd rppd w=1u l=12u
 .ends bq_iq_buffer
