@@ -501,11 +501,19 @@ fast_hot, so the row holds with a margin of about 0.1 degree at slow_cold.
 
 *Followers cut off before the compression point.* The IQ pair's input 1 dB compression
 point at typical fell from -12.59 dBm in the first IQ pair (followers at 3.0 mA a side)
-to about -15.6 dBm with the followers at 2.2 mA (``make record_iq_compression_typical``,
-schematic, commit 519c62a, interpolated between -17 and -14 dBm), 3 dB where the plan
-allows 1. The lowest follower current reads 0.37 mA at -17 dBm and 0.04 mA at -14 dBm, so
-the followers leave class A before the gain has fallen by 1 dB. The first IQ pair's
-followers were already down to 0.23 mA at its compression point, so the plan's premise of
-a 1.8 mA peak does not hold. This is the only attempt so far. Raising the followers
-back costs the supply that the LO amplifiers take, and the next steps are a smaller
-amplifier tail with followers at 2.4 mA, or a follower that sinks its swing actively.
+to -15.58 dBm with the followers at 2.2 mA (``make record_iq_compression_typical``,
+schematic, commit 519c62a), 3 dB where the plan allows 1, and at slow_cold to -16.73
+against -14.06 dBm. The lowest follower current read 0.37 mA at -17 dBm and 0.04 mA at
+-14 dBm, so the followers left class A before the gain had fallen by 1 dB. The first IQ
+pair's followers were already down to 0.23 mA at its compression point, so the plan's
+premise of a 1.8 mA peak does not hold, and the 0.2 mA more a side that the supply
+allows gains only 0.8 dB. Fix: an active pull-down. Each sink's gate takes the opposite
+output through 3.75 pF and sits at ``nbias`` through 3.2 kohm, so the falling side sinks
+more of the load current and the rising side less, on the same 2.2 mA of bias. In a
+scratch bench of one follower pair driven through 900 ohm into the 100 ohm load at 100
+MHz (schematic, typical), the pair's gain rose from 0.70 to 0.78 and its own 1 dB point
+moved from about 0.17 to 0.32 V of input a side, and a 15 mV input step settled to 1% in
+25 ns (0.5% for the class A pair). The whole pair now reads -11.21 dBm at typical and
+-13.19 dBm at slow_cold (commit 8b6957e), with the lowest follower current at the
+compression point 0.24 and 0.19 mA, and the small-signal gain 1.0 dB higher than with the
+class A followers.
