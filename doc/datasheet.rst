@@ -308,7 +308,8 @@ both inputs of each stage pair taken from one LO side so that both quads switch 
 LO amplifier (``bq_lo_amplifier``), a differential pair with a 1.6 mA tail and 153 ohm
 rppd loads whose outputs sit near locm, which gives the bases 0.25 to 0.30 V of
 differential drive at 0 dBm. Each path has its own 6-bit
-DAC with half the unit current, its own followers at 2.2 mA a side (``bq_iq_buffer``),
+DAC with half the unit current, its own followers at 2.2 mA a side with an active pull-down (``bq_iq_buffer``: each
+sink's gate takes the opposite output through a capacitor),
 its own comparator and level shifters, and its own SAR. ``rtl/bq_iq_sar.sv`` holds the
 two SARs on one clock and one reset and sets ``done`` when both are done.
 
@@ -429,8 +430,9 @@ quadrature row at 2.42 degrees (slow_cold, 11 of 30 samples above 1 degree), and
 crossing of ``loqp`` and ``loqn`` at the polyphase's outputs
 (``tests/faults/polyphase_crossed_outputs.patch``) at 179.7 to 180 degrees in every
 sample. Without mismatch the polyphase holds 0.19 to 0.32 degrees at the corners and at
-both passive crossings (``doc/lo_quadrature.rst``). The followers draw 11.81 mA in all at
-typical, 2.95 mA a side, and the pair's supply leaves 1.4 mA of the specification's 16 mA
+both passive crossings (``doc/lo_quadrature.rst``). The followers draw 8.68 mA in all at
+typical, 2.16 to 2.18 mA a side (the -30 dBm run of ``doc/records/iq_compression.txt``,
+commit 8b6957e), and the pair's 14.59 mA there leaves 1.4 mA of the specification's 16 mA
 at nominal. The 20-sample
 chain records at the three corners are under IQ curves below.
 
@@ -460,13 +462,12 @@ beside the single converter's record at typical (extracted core).
 
 .. image:: records_gain_lo_variants.png
 
-The input 1 dB compression point at typical is about -15.6 dBm with the followers at
-2.2 mA a side, 3 dB below the first IQ pair's -12.59 dBm, because the followers leave
-class A near -15 dBm (``doc/records/iq_compression.txt``, schematic, commit 519c62a).
-At slow_cold it is -16.73 dBm against the first IQ pair's -14.06 dBm
-(``doc/records/iq_compression_slow_cold.txt``, schematic, commit 430d6d1, the same
-cells). This misses the plan's 1 dB at both corners and is open in ``signoff/pending``
-(iq_p1db).
+The input 1 dB compression point at typical is -11.21 dBm, against the first IQ pair's
+-12.59 dBm, and at slow_cold -13.19 dBm against -14.06 dBm (``doc/records/iq_compression.txt``
+and ``doc/records/iq_compression_slow_cold.txt``, schematic, commit 8b6957e). The followers
+carry 2.2 mA a side where the first IQ pair's carried 3.0, and their active pull-down
+keeps them conducting through the compression point: the lowest follower current there
+reads 0.24 mA at typical and 0.19 mA at slow_cold.
 
 .. image:: records_iq_irr_lo.png
 

@@ -338,9 +338,12 @@ gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and
        from the followers.
      - serious
      - The followers run at 2.2 mA a side and pay for two amplifiers of 1.6 mA, each with
-       153 ohm rppd loads whose pole with the bases lies far above 12 GHz.
-     - iq_supply and iq_supply_nominal, and the slow_cold LO record
-       (``doc/records/iq_lo_slow_cold.txt``).
+       153 ohm rppd loads whose pole with the bases lies far above 12 GHz. An active
+       pull-down on each follower sink keeps the input compression point at or above
+       the first IQ pair's on the lower current.
+     - iq_supply and iq_supply_nominal, the slow_cold LO record
+       (``doc/records/iq_lo_slow_cold.txt``), and the compression records at typical and
+       slow_cold (``doc/records/iq_compression.txt``, ``doc/records/iq_compression_slow_cold.txt``).
    * - R42
      - A supply row on the conversion bench would break the time budget.
      - serious
