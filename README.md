@@ -30,7 +30,8 @@ each with its own degeneration strip and its own sink, so that the kit's area mi
 of each instance averages and sets the split between the paths as little as it can. A
 three-stage RC polyphase feeds the two quads in quadrature from the LO port through an
 LO amplifier a quad, which restores the drive that the polyphase costs, and each path
-has its own loads, DAC, followers at 2.2 mA a side, comparator, level shifters and SAR. The chip combines the two IF outputs with a 90 degree combiner for the upper
+has its own loads, DAC, followers at 2.2 mA a side with an active pull-down, comparator,
+level shifters and SAR. The chip combines the two IF outputs with a 90 degree combiner for the upper
 sideband (RF above the LO), for which Q lags I by 90 degrees.
 
 ```
