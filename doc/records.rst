@@ -355,24 +355,24 @@ Q against I, and the image rejection of an ideal 90 degree combiner, as ``iq_cha
 does. It has no mismatch, so its image rejection is that of the polyphase and the two
 paths' nominal balance.
 
-Over 8 to 12 GHz the image rejection stays at 52.7 dB or more at every corner, with the
-two paths' gains within 0.002 dB of each other and the phase error within 0.27 degrees.
-The gain falls from 9.90 dB (fast_hot, 8 GHz) to 7.84 dB (slow_cold, 12 GHz).
+Over 8 to 12 GHz the image rejection stays at 51.8 dB or more at every corner, with the
+two paths' gains within 0.002 dB of each other and the phase error within 0.30 degrees.
+The gain falls from 11.17 dB (fast_hot, 8 and 9 GHz) to 9.02 dB (slow_cold, 12 GHz), 1.07
+to 1.51 dB above the first IQ pair's at every corner and RF (``doc/records/iq_gain_rf.txt``,
+schematic, commit be28aae, beside ``doc/records/first_iq_pair/iq_gain_rf.txt``).
 
 .. image:: records_iq_irr_rf.png
 
 .. image:: records_iq_gain_rf.png
 
-Against LO drive, with the LO amplifiers in place, the lesser path's gain at typical
-reads 9.15 dB at -6 dBm, 9.56 dB at 0 dBm and 9.66 dB at +6 dBm, 0.42 dB from 0 to -6 dBm,
-and at slow_cold 8.06 dB at -6 dBm against 8.35 dB at 0 dBm, 0.29 dB
-(``doc/records/iq_lo.txt``, ``doc/records/iq_lo_slow_cold.txt``, schematic, commit
-ea299b9). The first IQ pair, whose polyphase drove the quads directly with about 170 mV,
-lost 2.95 dB at typical and 2.50 dB at slow_cold over the same fall. The image rejection
-stays above 52 dB at both corners. The gain against RF above and the crossing and
-mismatch records below are those of the first IQ pair and were not run again with the
-amplifiers. Single runs at 0 dBm read the lesser gain 0.08 to 0.45 dB above the first IQ
-pair's (typical and fast_hot at 10 GHz, slow_cold at 10 and 12 GHz).
+Against LO drive, with the LO amplifiers and the followers' active pull-down, the
+lesser path's gain at typical reads 10.17 dB at -6 dBm, 10.59 dB at 0 dBm and 10.69 dB at
++6 dBm, 0.42 dB from 0 to -6 dBm (``doc/records/iq_lo.txt``, commit 2efea0a), and at
+slow_cold 9.11 dB at -6 dBm against 9.40 dB at 0 dBm, 0.29 dB
+(``doc/records/iq_lo_slow_cold.txt``, commit d78b9b2), both from the schematic. The first
+IQ pair, whose polyphase drove the quads directly with about 170 mV, lost 2.95 dB at
+typical and 2.50 dB at slow_cold over the same fall. The image rejection stays at 51.5 dB
+or more at both corners.
 
 .. image:: records_iq_irr_lo.png
 
