@@ -519,8 +519,9 @@ compression point 0.24 and 0.19 mA, and the small-signal gain 1.0 dB higher than
 class A followers.
 
 *The pull-down held the bias down at start-up.* The 20-sample ``iq_chain`` record at
-fast_hot (``make record_iq_mismatch``, schematic, commit 2efea0a) stopped in samples 13 and
-14 with a time step too small at a follower. A copy of sample 13's deck that saved the
+fast_hot (``make record_iq_mismatch``, schematic, the cells of commit 8b6957e, table in
+commit ec47fe1) stopped in samples 13 and 14 with a time step too small at a follower,
+and sample 16 read 14.5 mV of offset in operation against the specification's 8 mV. A copy of sample 13's deck that saved the
 bias nodes showed ``nbias`` at 0.62 V and the supply at 0.6 mA at the end of the supply
 ramp, and locm still below 0.4 V at 1.5 µs, where the class A followers' cells bring
 locm to 2.0 V by 0.82 µs in the same deck. During the ramp the outputs rise by about
@@ -528,5 +529,7 @@ locm to 2.0 V by 0.82 µs in the same deck. During the ramp the outputs rise by 
 ``nbias``, which held it above the start-up's threshold, so the kick turned off before
 the PTAT core ran. Fix: each buffer mirrors ``nbias`` into a diode of its own (``nsink``,
 25 µA through a PMOS pair) and the gate resistors return there, so ``nbias`` drives gates
-only. Samples 13 and 14 then reach locm 1.9 V at 0.82 and 0.84 µs, and the nominal supply
+only. Sample 16 with the old cells reached locm 1.9 V only after 1.6 µs, so its calibration
+ran on a bias still rising. With the fix samples 13, 14 and 16 reach locm 1.9 V at 0.82,
+0.84 and 0.83 µs (the same copies of their decks to 1.6 µs), and the nominal supply
 reads 14.74 mA (``iq_supply`` at typical; 14.84 mA with 50 µA branches).
