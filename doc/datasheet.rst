@@ -432,33 +432,39 @@ crossing of ``loqp`` and ``loqn`` at the polyphase's outputs
 sample. Without mismatch the polyphase holds 0.19 to 0.32 degrees at the corners and at
 both passive crossings (``doc/lo_quadrature.rst``). The followers draw 8.68 mA in all at
 typical, 2.16 to 2.18 mA a side (the -30 dBm run of ``doc/records/iq_compression.txt``,
-commit 8b6957e), and the pair's 14.59 mA there leaves 1.4 mA of the specification's 16 mA
-at nominal. The 20-sample
+commit 8b6957e). With the local sink references of commit 0297421 the nominal supply at
+typical reads 14.74 mA (``signoff sim signoff/bq_iq.toml iq_supply --corner typical``),
+which leaves 1.26 mA of the specification's 16 mA. The 20-sample
 chain records at the three corners are under IQ curves below.
 
 IQ curves
 ~~~~~~~~~
 
 The curves come from the IQ records of ``doc/records.rst`` (schematic, ``make
-iq_records``, 2026-12-24, on commit 67cb1ac).
+iq_records``, 2026-12-24), run on the cells of commit 8b6957e: the LO amplifiers and the
+followers' pull-down with its gates returned to ``nbias``. The local sink reference that
+each buffer has since commit 0297421 mirrors the same DC current and passes the same
+differential signal; these records were not run again on it.
 
 Image rejection and each path's gain against RF from 8 to 12 GHz at the three corners,
-without mismatch. The least image rejection is 52.7 dB and the least gain 7.84 dB, both at
-slow_cold and 12 GHz. At both passive crossings (ss against bcs at -40 C, ff against wcs at 85 C) the image
-rejection stays at 51.7 dB or more over the same band and the least gain is 7.37 dB
+without mismatch (commit be28aae). The least image rejection is 51.8 dB (slow_cold, 10
+GHz) and the least gain 9.02 dB (slow_cold, 12 GHz), 1.07 to 1.51 dB above the first IQ
+pair's at every corner and RF. At both passive crossings (ss against bcs at -40 C, ff
+against wcs at 85 C) the image rejection stays at 50.9 dB or more over the same band and
+the least gain is 8.43 dB, where the first IQ pair read 51.7 and 7.37 dB
 (``doc/records/iq_crossing.txt``).
 
 .. image:: records_iq_irr_rf.png
 
 .. image:: records_iq_gain_rf.png
 
-Against LO drive, with the LO amplifiers, the lesser path's gain at typical reads 9.15,
-9.43, 9.56, 9.63 and 9.66 dB at -6, -3, 0, +3 and +6 dBm, 0.42 dB from 0 to -6 dBm, with
-image rejection of 53.99 to 59.87 dB (``doc/records/iq_lo.txt``). At slow_cold it falls
-0.29 dB from 0 to -6 dBm (8.35 to 8.06 dB, ``doc/records/iq_lo_slow_cold.txt``). The first
-IQ pair, without the amplifiers, lost 2.95 dB at typical and 2.50 dB at slow_cold over
-the same fall. Both records are from the schematic at commit ea299b9. The plot sets them
-beside the single converter's record at typical (extracted core).
+Against LO drive the lesser path's gain at typical reads 10.17, 10.46, 10.59, 10.65 and
+10.69 dB at -6, -3, 0, +3 and +6 dBm, 0.42 dB from 0 to -6 dBm, with image rejection of
+54.82 to 61.68 dB (``doc/records/iq_lo.txt``, commit 2efea0a). At slow_cold it falls 0.29
+dB from 0 to -6 dBm (9.40 to 9.11 dB, ``doc/records/iq_lo_slow_cold.txt``, commit
+d78b9b2). The first IQ pair, without the amplifiers, lost 2.95 dB at typical and 2.50 dB
+at slow_cold over the same fall. The plot sets both variants beside the single
+converter's record at typical (extracted core).
 
 .. image:: records_gain_lo_variants.png
 
@@ -471,9 +477,13 @@ reads 0.24 mA at typical and 0.19 mA at slow_cold.
 
 .. image:: records_iq_irr_lo.png
 
-Image rejection over 20 mismatch samples at each of the three corners, 60 in all, each
-calibrated by both SARs and then converting at 9.9 GHz: 34.49 dB at worst (slow_cold),
-35.91 dB at typical, 36.92 dB at fast_hot. The supply current at typical spreads from
-14.11 to 15.00 mA over its 20 samples, within the specification's 16 mA in every one.
+Image rejection over 20 mismatch samples at each of the three corners, each calibrated
+by both SARs and then converting at 9.9 GHz (commit be28aae): fast_hot samples 13 and 14
+did not finish and sample 16 read 14.5 mV of offset in operation, because the
+pull-down's gates at ``nbias`` delayed the bias at start-up (fixed by the local sink
+reference, design notes). The 58 samples that ran read 37.44 dB at worst (slow_cold),
+39.21 dB at typical and 38.86 dB at fast_hot, and the supply current at typical spread
+from 14.27 to 14.98 mA. The record has not been run on the final followers, which is
+open in ``signoff/pending`` (iq_records). The histogram shows the 58 samples.
 
 .. image:: records_iq_irr_histogram.png

@@ -176,7 +176,7 @@ slow_cold (the deck ``iq_quadrature`` with sine sources in place of its ac sourc
 and the single converter's extracted core 0.418 V, 8.1 dB more. The single converter's
 gain falls only 0.5 dB for that much less drive, which first suggested that the IQ
 quads needed no LO amplifier. The IQ pair's own record of gain against LO drive
-(``doc/records/iq_lo.txt``) shows the opposite: its gain still grows with drive, since
+(``doc/records/first_iq_pair/iq_lo.txt``) shows the opposite: its gain still grows with drive, since
 each IQ quad runs at half the single converter's current, and falls about 3 dB from 0
 to -6 dBm. The present polyphase leaves 0.163 to 0.175 V at the corners, about the same.
 The LO drive stays open (design review R36 and R41) for an LO amplifier between the

@@ -5,15 +5,16 @@ The down-converter holds its conversion gain within 0.5 dB from 8 to 12 GHz at e
 corner, loses less than 0.4 dB when the LO drive falls from 0 to -6 dBm, and keeps the
 delta-port S11 at -12.7 dB or better across the band. Its IIP3 on the transistors is
 -1.05 dBm at typical, 0.21 dB below the model's, and the model's calibration leaves at
-most 2.84 mV of IF offset in 1,000 samples. The IQ pair keeps its image rejection at
-52.7 dB or more from 8 to 12 GHz at every corner and 51.7 dB or more at both passive
-crossings without mismatch, and at 34.5 dB or more in each of 60 mismatch samples over the three corners. The first IQ pair, before its LO amplifiers, loses 2.96 dB of gain
-from 0 to -6 dBm of LO at typical and compresses at -12.59 dBm; with the amplifiers the
-loss is 0.42 dB at typical and 0.29 dB at slow_cold. These sweeps are too long for CI. Each is a make
+most 2.84 mV of IF offset in 1,000 samples. The IQ pair with its LO amplifiers and
+the followers' pull-down keeps its image rejection at 51.8 dB or more from 8 to 12 GHz at
+every corner and 50.9 dB or more at both passive crossings without mismatch, loses 0.42 dB
+of gain from 0 to -6 dBm of LO at typical and 0.29 dB at slow_cold, and compresses at
+-11.21 dBm at typical; the first IQ pair, before its LO amplifiers, lost 2.96 dB over the
+same fall and compressed at -12.59 dBm. These sweeps are too long for CI. Each is a make
 target of ``mk/records.mk`` that writes a table under ``doc/records/``, whose head gives
 the command, corner, date and source of its runs, and a failed run stays in the table
 as failed and makes the target exit non-zero. Every record below completed without a
-failed run. The tables of ``iq_gain_rf.txt`` and ``iq_mismatch.txt`` were written from
+failed run except ``iq_mismatch.txt``, whose two failed runs are described with it. The tables of ``iq_gain_rf.txt`` and ``iq_mismatch.txt`` were written from
 their finished run folders by the record library after its table step had stopped on a
 fault of its own (the loop over run folders overwrote the run's result; mended, with a
 test of a whole record in ``tests/records_runs.test``); their runs were not repeated, and
@@ -115,30 +116,37 @@ fixed seed.
      - ``record_iq_gain_rf``
      - ``signoff sim signoff/bq_iq.toml iq_conversion --at rf_ghz=8,9,10,11,12 -j 2``
      - typical, slow_cold, fast_hot
-     - schematic
-     - 2026-12-24 06:46
-     - least IRR 52.7 dB (slow_cold, 12 GHz), least gain 7.84 dB
-   * - ``iq_lo.txt``
+     - schematic, commit be28aae
+     - 2026-12-24 16:53
+     - least IRR 51.8 dB (slow_cold, 10 GHz), least gain 9.02 dB (slow_cold, 12 GHz)
+   * - ``iq_lo.txt``, ``iq_lo_slow_cold.txt``
      - ``record_iq_lo``
-     - ``signoff sim signoff/bq_iq.toml iq_conversion --at lo_dbm=-6,-4.5,-3,-1.5,0,1.5,3 -j 2``
-     - typical
-     - schematic
-     - 2026-12-24 07:31
-     - IRR 59.4 to 61.9 dB, gain 6.35 dB at -6 dBm
+     - ``signoff sim signoff/bq_iq.toml iq_conversion --at lo_dbm=-6,-3,0,3,6 -j 2`` (typical) and ``--at lo_dbm=-6,-4.5,-3,-1.5,0,1.5,3,4.5,6 -j 2`` (slow_cold)
+     - typical, slow_cold
+     - schematic, commits 2efea0a and d78b9b2
+     - 2026-12-24 17:58 and 17:32
+     - lesser gain falls 0.42 and 0.29 dB from 0 to -6 dBm of LO
+   * - ``iq_compression.txt``, ``iq_compression_slow_cold.txt``
+     - ``record_iq_compression``
+     - ``signoff sim signoff/bq_iq.toml iq_conversion --at rf_dbm=-30,-20,-17,-14,-12,-10,-8 -j 4``
+     - typical, slow_cold
+     - schematic, commit 8b6957e
+     - 2026-12-24 16:35
+     - input 1 dB compression -11.21 and -13.19 dBm, followers at 0.24 and 0.19 mA there
    * - ``iq_mismatch.txt``
      - ``record_iq_mismatch``
      - ``signoff sim signoff/bq_iq.toml iq_chain --samples 20 -j 6``
      - typical, slow_cold, fast_hot
-     - schematic
-     - 2026-12-24 06:42
-     - IRR 34.49 to 71.24 dB over 60 samples, supply 14.11 to 15.00 mA at typical
+     - schematic, commit be28aae
+     - 2026-12-24 16:53
+     - 58 of 60 samples ran, IRR 37.44 dB or more; fast_hot samples 13 and 14 failed
    * - ``iq_crossing.txt``
      - ``record_iq_crossing``
      - ``tools/crossing.tcl`` with ``benches/iq_conversion.sp`` and ``-param rf_ghz=8`` to 12, ss against bcs and ff against wcs
      - ss_bcs, ff_wcs
-     - schematic
-     - 2026-12-24 07:38
-     - least IRR 51.7 dB (ff_wcs, 12 GHz), least gain 7.37 dB (ss_bcs, 12 GHz)
+     - schematic, cells of commit 8b6957e
+     - 2026-12-24 18:13
+     - least IRR 50.9 dB (ss_bcs, 8 GHz), least gain 8.43 dB (ss_bcs, 12 GHz)
 
    * - ``first_iq_pair/iq_lo.txt``, ``first_iq_pair/iq_lo_slow_cold.txt``
      - ``record_iq_lo``
@@ -154,6 +162,13 @@ fixed seed.
      - schematic
      - 2026-12-24 14:41 and 14:57
      - input 1 dB compression -12.59 and -14.06 dBm, followers at 0.23 and 0.16 mA there
+   * - ``first_iq_pair/iq_mismatch.txt``, ``first_iq_pair/iq_crossing.txt``
+     - ``record_iq_mismatch``, ``record_iq_crossing``
+     - as above
+     - typical, slow_cold, fast_hot; ss_bcs, ff_wcs
+     - schematic
+     - 2026-12-24 06:42 and 07:38
+     - IRR 34.49 dB or more over 60 samples; least IRR 51.7 dB at the crossings
 
 ``make records`` runs the transistor records of the single converter, ``make
 model_records`` those on the model and ``make iq_records`` those of the IQ pair, all
@@ -348,7 +363,11 @@ run took 4.2 minutes, since the limiter of the refitted model takes real powers 
 IQ pair
 -------
 
-The IQ records run ``bq_iq_downconverter`` as its schematic. ``benches/iq_conversion.sp``
+The IQ records run ``bq_iq_downconverter`` as its schematic. Those with the LO amplifiers
+were run on the followers' pull-down with its gates returned to ``nbias`` (the cells of
+commit 8b6957e), before each buffer got the local sink reference of commit 0297421, which
+mirrors the same DC current and passes the same differential signal; they were not run
+again on it. ``benches/iq_conversion.sp``
 holds both paths' trim at mid-scale, drives the LO at ``lo_dbm`` (default 0) 100 MHz below
 the RF at ``rf_ghz`` (default 10), and reads each path's gain, the ratio and phase error of
 Q against I, and the image rejection of an ideal 90 degree combiner, as ``iq_chain``
@@ -377,24 +396,27 @@ or more at both corners.
 .. image:: records_iq_irr_lo.png
 
 At the crossings of passives against transistors (ss against bcs at -40 C and 2.375 V,
-ff against wcs at 85 C and 2.625 V) the image rejection stays at 53.6 dB or more and
-51.7 dB or more from 8 to 12 GHz, least at 8 and 12 GHz, and the lesser gain falls to
-7.37 dB (ss_bcs, 12 GHz) and 9.71 dB (ff_wcs, 12 GHz).
+ff against wcs at 85 C and 2.625 V) the image rejection stays at 50.9 dB or more and
+51.9 dB or more from 8 to 12 GHz, and the lesser gain falls to 8.43 dB (ss_bcs, 12 GHz)
+and 11.36 dB (ff_wcs, 12 GHz), where the first IQ pair read 51.7 dB and 7.37 dB at worst
+(``doc/records/iq_crossing.txt`` and ``doc/records/first_iq_pair/iq_crossing.txt``).
 
 ``record_iq_mismatch`` runs ``iq_chain`` at each corner with 20 mismatch samples, each
-with its own calibration by both SARs at 1 GHz and its conversion at 9.9 GHz, on the
-matched paths. Every one of the 60 samples keeps the image rejection at 34.49 dB or more
-(typical 35.91, slow_cold 34.49, fast_hot 36.92 dB at worst, each in sample 11), with a
-gain ratio of at most 0.33 dB and a phase error of at most 0.46 degrees. The supply current
-at typical spreads from 14.11 to 15.00 mA (mean 14.56, standard deviation 0.24 mA),
-within 16 mA in every sample; at fast_hot it reads 17.06 to 18.09 mA, where the
-specification states no supply limit. The offset in operation stays at 2.85 mV or less,
-every sample's lesser gain at 7.93 dB or more, and every sample finishes calibration in
-at most 10 cycles. The first IQ pair read 27.43 dB and 17.42 mA at worst in 20 samples at
-typical (``doc/records/iq_mismatch.txt`` of commit 35d48c2). The contributors to each
-spread, one group of devices mismatched at a time, are in
-``doc/records/contributors_balance.txt``, ``contributors_quadrature.txt`` and
-``contributors_supply.txt``.
+with its own calibration by both SARs at 1 GHz and its conversion at 9.9 GHz. On the
+LO amplifiers with the pull-down's gates at ``nbias`` (commit be28aae), fast_hot samples
+13 and 14 stopped with a time step too small and sample 16 read 14.5 mV of offset in
+operation, all three because the bias started late (design notes, LO amplifiers). The 58
+samples that ran kept the image rejection at 37.44 dB or more (typical 39.21, slow_cold
+37.44, fast_hot 38.86 dB at worst, each in sample 3), with a gain ratio of at most 0.21 dB
+and a phase error of at most 1.33 degrees (slow_cold, sample 3), where the first IQ pair
+read 0.46 degrees; the amplifier pair's own mismatch sets it. The supply at typical read
+14.27 to 14.98 mA, every lesser gain 9.11 dB or more. The record was not run again after
+the fix, so it does not show the final followers; that stands in ``signoff/pending``
+(iq_records). The first IQ pair kept 34.49 dB or more in its 60 samples
+(``doc/records/first_iq_pair/iq_mismatch.txt``). The contributors to each spread, one
+group of devices mismatched at a time, are in ``doc/records/contributors_balance.txt``,
+``contributors_quadrature.txt`` and ``contributors_supply.txt``, all run before the LO
+amplifiers.
 
 .. image:: records_iq_irr_histogram.png
 
@@ -570,8 +592,9 @@ The first IQ pair's records of gain against LO drive and of compression were run
 typical and slow_cold only, and none at fast_hot or at the crossings of passives against
 transistors. Neither record carries mismatch, and none ran on an extracted layout, since
 the IQ core is not drawn. The gain against RF was not run again for the first IQ pair's
-folder, which holds a copy of the earlier record. The pair with LO amplifiers has not been
-recorded yet.
+folder, which holds a copy of the earlier record. The pair with LO amplifiers was recorded
+on the cells of commit 8b6957e, before the followers' local sink reference, and its
+records of LO drive and compression likewise cover typical and slow_cold only.
 
 Run times
 ---------
