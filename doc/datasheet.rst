@@ -356,8 +356,8 @@ from the measured gain ratio g and phase error e of Q against I as
 IQ performance
 ~~~~~~~~~~~~~~
 
-Every figure below is from the schematic in the same whole ``.ci/run`` of commit
-a3febca, ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
+Every figure below is from the schematic in the whole ``.ci/run`` of commit
+0297421 (LO amplifiers, followers with the active pull-down), ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
 on the ``iq_chain`` rows and ten on the others as the table says. ``iq_chain`` ramps
 ``vdd`` over 1 us, releases ``rst`` 1 us later, calibrates both paths with the LO at 1 GHz
 set from two probe tones to the base drive that 0 dBm gives at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a
@@ -377,52 +377,60 @@ transient after the operating point.
      - where
    * - lesser path conversion gain
      - at least 6 dB
-     - 8.11 dB
-     - slow_cold, sample 1
+     - 9.13 dB
+     - slow_cold, sample 2
    * - image rejection, ideal combiner for the upper sideband, after calibration
      - at least 30 dB
-     - 43.61 dB
-     - slow_cold, sample 2
+     - 45.97 dB
+     - slow_cold, sample 1
    * - larger path offset after ``done``, LO at 1 GHz
      - at most 8 mV
-     - 1.42 mV
-     - fast_hot, sample 2
+     - 1.00 mV
+     - fast_hot, sample 1
    * - larger path offset in operation, 9.9 GHz LO and RF applied
      - at most 8 mV
-     - 1.73 mV
-     - fast_hot, sample 2
+     - 4.40 mV
+     - fast_hot, sample 1
    * - cycles from reset release until both paths are done
      - at most 10
      - 9
-     - fast_hot, sample 1
+     - slow_cold, sample 1
    * - highest npn13G2 Vce in operation
      - at most 1.5 V
-     - 1.082 V
-     - slow_cold, sample 1
+     - 1.159 V
+     - fast_hot, sample 1
    * - supply current, both rails, both quads switching at 9.9 GHz, 10 mismatch samples
      - at most 16 mA
-     - 14.82 mA (14.29 to 14.82)
-     - typical, sample 1
+     - 14.89 mA (13.97 to 14.89)
+     - typical, sample 3
    * - the same without mismatch
      - at most 16 mA
-     - 14.57 mA
+     - 14.74 mA
      - typical
-   * - LO quadrature error at the quad bases against Q leading I, 7.9 to 12 GHz, .ac, 10 samples a corner
+   * - LO quadrature error at the quad bases through the LO amplifiers against Q leading I, 7.9 to 12 GHz, .ac, 10 samples a corner
      - at most 1 degree
-     - 0.693 degrees
-     - fast_hot, sample 5
+     - 0.887 degrees
+     - slow_cold, sample 1
    * - gain ratio of the RF currents into the Q and I quads, 8 to 12 GHz, both quads held, 10 samples a corner
      - at most 0.4 dB
-     - 0.186 dB
-     - slow_cold, sample 9
+     - 0.310 dB
+     - slow_cold, sample 1
    * - phase of the same currents
      - at most 1 degree
-     - 0.471 degrees
-     - slow_cold, sample 6
+     - 0.310 degrees
+     - slow_cold, sample 8
    * - delta-port S11, 8 to 12 GHz, both quads held, 10 samples a corner
      - at most -9 dB
-     - -11.93 dB
-     - slow_cold, sample 1
+     - -11.92 dB
+     - slow_cold, sample 8
+   * - LO-to-RF isolation at the delta port, LO at 8, 10 and 12 GHz, 2 samples a corner
+     - at least 30 dB
+     - 97.30 dB
+     - typical, 12 GHz, sample 1
+   * - DSB noise figure of the worse path, estimate from .noise with the LO frozen (stretch)
+     - at most 14 dB
+     - 9.20 dB
+     - fast_hot
 
 The polyphase slip (``tests/faults/polyphase_wrong_phase.patch``, a second-stage
 capacitor on the 0 degree node in place of the 180 degree node) was caught by the

@@ -116,27 +116,28 @@ were met at every corner on the extracted layout.
 `signoff/bq_iq.toml` repeats the corners of the locked limits and keeps the
 specification's limit on every row that has a counterpart there. Image rejection,
 quadrature error and path balance have limits of the project's own. Every figure in the
-table below is from the schematic, in the whole `.ci/run` of commit 96d4a22 with the LO
-amplifiers, whose run time is given under the run-time table. Every row is read against the wanted upper sideband, for which Q lags I
+table below is from the schematic, in the whole `.ci/run` of commit 0297421 with the LO
+amplifiers and the followers' active pull-down, whose run time is given under the
+run-time table. Every row is read against the wanted upper sideband, for which Q lags I
 by 90 degrees at the IF (Q leads I at the quad bases), so a pair with I and Q crossed
 reads a phase error near 180 degrees and fails.
 
 | row | limit | worst figure | where | runs | status |
 |---|---|---|---|---|---|
-| iq_gain | at least 6 dB, lesser path | 8.20 dB | slow_cold, sample 2 | `iq_chain`, 3 corners × 2 samples | met |
-| iq_irr | at least 30 dB | 46.70 dB | slow_cold, sample 2 | same runs | met |
-| iq_offset | at most 8 mV, after done at 1 GHz | 1.42 mV | fast_hot, sample 2 | same runs | met |
-| iq_operating_offset | at most 8 mV, at 9.9 GHz | 5.54 mV | fast_hot, sample 1 | same runs | met |
+| iq_gain | at least 6 dB, lesser path | 9.13 dB | slow_cold, sample 2 | `iq_chain`, 3 corners × 2 samples | met |
+| iq_irr | at least 30 dB | 45.97 dB | slow_cold, sample 1 | same runs | met |
+| iq_offset | at most 8 mV, after done at 1 GHz | 1.00 mV | fast_hot, sample 1 | same runs | met |
+| iq_operating_offset | at most 8 mV, at 9.9 GHz | 4.40 mV | fast_hot, sample 1 | same runs | met |
 | iq_cycles | at most 10 | 9 | slow_cold, sample 1 | same runs | met |
-| iq_vce_max | at most 1.5 V | 1.155 V | fast_hot, sample 1 | same runs | met |
-| iq_supply | at most 16 mA | 14.94 mA (14.24 to 14.94) | typical, sample 8 | `iq_supply`, typical × 10 samples | met |
-| iq_supply_nominal | at most 16 mA | 14.58 mA | typical, no mismatch | `iq_supply` | met |
+| iq_vce_max | at most 1.5 V | 1.159 V | fast_hot, sample 1 | same runs | met |
+| iq_supply | at most 16 mA | 14.89 mA (13.97 to 14.89) | typical, sample 3 | `iq_supply`, typical × 10 samples | met |
+| iq_supply_nominal | at most 16 mA | 14.74 mA | typical, no mismatch | `iq_supply` | met |
 | iq_quadrature | at most 1 degree, 7.9 to 12 GHz, through the LO amplifiers | 0.888 degrees | slow_cold, sample 1 | `iq_quadrature`, 3 corners × 10 samples | met |
 | iq_balance | at most 0.4 dB, 8 to 12 GHz | 0.310 dB | slow_cold, sample 1 | `iq_balance`, 3 corners × 10 samples | met |
 | iq_balance_phase | at most 1 degree, 8 to 12 GHz | 0.310 degrees | slow_cold, sample 8 | same runs | met |
 | iq_s11 | at most -9 dB, 8 to 12 GHz | -11.92 dB | slow_cold, sample 8 | `iq_match`, 3 corners × 10 samples | met |
-| iq_lo_isolation | at least 30 dB, LO at 8, 10 and 12 GHz | 97.28 dB | typical, 12 GHz, sample 1 | `iq_lo_isolation`, 3 corners × 3 LO × 2 samples | met |
-| iq_nf_dsb (stretch) | at most 14 dB, estimate from .noise with the LO frozen | 9.16 dB | fast_hot | `iq_noise`, 3 corners | met |
+| iq_lo_isolation | at least 30 dB, LO at 8, 10 and 12 GHz | 97.30 dB | typical, 12 GHz, sample 1 | `iq_lo_isolation`, 3 corners × 3 LO × 2 samples | met |
+| iq_nf_dsb (stretch) | at most 14 dB, estimate from .noise with the LO frozen | 9.20 dB | fast_hot | `iq_noise`, 3 corners | met |
 
 The two paths are matched by design: each CB unit is DC-isolated with its own coupling
 capacitor and sinks, and is two instances with their own 98 ohm strips; the PTAT core is
@@ -144,16 +145,21 @@ eight units against 32; the polyphase's last stage is sized against the quad bas
 mismatch (`doc/design_notes.rst`, Matching of the two paths). The contributors to each
 spread are in `doc/records/contributors_balance.txt`, `contributors_quadrature.txt` and
 `contributors_supply.txt`. Outside CI, the 20-sample chain records at each corner
-(`make record_iq_mismatch`, `doc/records/iq_mismatch.txt`, schematic, 2026-12-24) read
-image rejection of at least 34.49 dB in all 60 samples (35.91 at typical, 34.49 at
-slow_cold, 36.92 at fast_hot) and supply current of 14.11 to 15.00 mA over the 20 at
-typical, within 16 mA in every one. With seeds other than CI's, the quadrature error
-read up to 0.94 degrees at typical (`doc/lo_quadrature.rst`). With the LO amplifiers the
-lesser path's gain falls 0.29 dB from 0 to -6 dBm of LO at slow_cold and 0.42 dB at
-typical, where the first IQ pair lost 2.50 and 2.95 dB (`doc/records/iq_lo_slow_cold.txt`,
-`doc/records/iq_lo.txt`, schematic, commit ea299b9). The amplifier pair's own area
-mismatch now sets most of the quadrature spread, 0.89 degree at worst on CI's samples at
-slow_cold (`doc/design_notes.rst`, LO amplifiers).
+(`make record_iq_mismatch`, `doc/records/iq_mismatch.txt`, schematic, 2026-12-24) ran on
+the pull-down with its gates at `nbias` (commit be28aae): fast_hot samples 13 and 14 did
+not finish and sample 16 read 14.5 mV of offset in operation, because that version
+delayed the bias at start-up. The local sink reference of commit 0297421 fixes it (those
+samples' start-up, design notes); the 58 samples that ran read image rejection of at least
+37.44 dB. The record on the final followers is open in `signoff/pending` (iq_records).
+With seeds other than CI's, the quadrature error read up to 0.94 degrees at typical
+(`doc/lo_quadrature.rst`). With the LO amplifiers the lesser path's gain falls 0.29 dB
+from 0 to -6 dBm of LO at slow_cold and 0.42 dB at typical, where the first IQ pair lost
+2.50 and 2.95 dB, and the input 1 dB compression point is -11.21 dBm at typical and
+-13.19 dBm at slow_cold, against the first IQ pair's -12.59 and -14.06 dBm
+(`doc/records/iq_lo_slow_cold.txt`, `doc/records/iq_lo.txt`,
+`doc/records/iq_compression.txt`, schematic, cells of commit 8b6957e). The amplifier
+pair's own area mismatch now sets most of the quadrature spread, 0.89 degree at worst on
+CI's samples at slow_cold (`doc/design_notes.rst`, LO amplifiers).
 
 All seven planted faults were caught: `tests/faults/coupling_cap_digit.patch` by s11
 (-1.56 dB), `tests/faults/lo_coupling_cap_digit.patch` by model_agreement (8.45 dB at
@@ -196,17 +202,20 @@ one after the other while `make` ran beside them. The core-minutes below are pri
 | `make` on its own clone | beside `make check` | chain at typical | 1 | 5.0 | 5.0 |
 | total | 25 min 8 s | | | 163.1 in the configurations | |
 
-The IQ rows above are from a fourth whole `.ci/run`, on a clean clone of commit 96d4a22
-with the LO amplifiers, which ended `SIGNOFF PASS` on all three configurations, passed
-`make` on its own clone and 300 of 300 tests, in 42 min 59 s. It ran while a
-compression record of three runs and other processes loaded the machine, and read
-280.9 core-minutes (193.3 in the single converter's configuration, 87.2 in the IQ
-configuration, iq_chain 55.8 of them, iq_lo_isolation 2.3, iq_noise 1.1) with 215.4
-CPU minutes by `time`, over both budgets of 180 and 65. The single converter's 193.3
-against 108.9 to 129.4 on the same design shows the load, and the table above is still
-that of commit a3febca. The miss stands in `signoff/pending` (iq_run_time).
-`iq_lo_isolation` was timed on one corner before it joined (1.0 core-minute for its six
-runs at slow_cold) and `iq_noise` likewise (0.5 core-minute at fast_hot).
+The IQ rows above are from a fifth whole `.ci/run`, on a clean clone of commit 0297421
+with the LO amplifiers and the followers' pull-down, which ended `SIGNOFF PASS` on all
+three configurations, passed `make` on its own clone and 313 of 313 tests, in 36 min 40 s
+with 215.3 CPU minutes by `time`. Beside it ran only three single-thread start-up checks
+of under a minute each. `make check` read 227.9 core-minutes: 0.3 in the core's
+configuration, 136.3 in the single converter's and 91.3 in the IQ configuration
+(iq_chain 58.1 for its six runs, the longest 13.0 minutes; iq_quadrature 17.7, iq_match
+4.3, iq_balance 3.2, faults 3.1, iq_lo_isolation 2.3, iq_supply 1.3, iq_noise 1.3). Both
+budgets, 180 in all and 65 for the IQ configuration, are missed, and the miss stands in
+`signoff/pending` (iq_run_time). A fourth whole run, on commit 96d4a22 with the LO
+amplifiers and class A followers on a machine loaded by a record, had read 280.9 and
+87.2. The table above is still that of commit a3febca. `iq_lo_isolation` was timed on
+one corner before it joined (1.0 core-minute for its six runs at slow_cold) and
+`iq_noise` likewise (0.5 core-minute at fast_hot).
 
 `iq_supply` was timed on one corner before it joined: 0.1 core-minute a run. A run of
 the IQ configuration alone, on the same machine (`signoff run signoff/bq_iq.toml`, 7 min
