@@ -491,7 +491,11 @@ did not finish and sample 16 read 14.5 mV of offset in operation, because the
 pull-down's gates at ``nbias`` delayed the bias at start-up (fixed by the local sink
 reference, design notes). The 58 samples that ran read 37.44 dB at worst (slow_cold),
 39.21 dB at typical and 38.86 dB at fast_hot, and the supply current at typical spread
-from 14.27 to 14.98 mA. The record has not been run on the final followers, which is
-open in ``signoff/pending`` (iq_records). The histogram shows the 58 samples.
+from 14.27 to 14.98 mA. On the final followers the record was run again at fast_hot only
+(``doc/records/iq_mismatch_fast_hot.txt``, commit 96f4a16): 19 of 20 samples finished,
+with image rejection of 38.70 dB or more and at most 5.05 mV of offset in operation;
+sample 6 stopped with a time step too small at a follower 18 ns after ``done``, cause not
+found. Typical and slow_cold were not run on the final followers. Both are open in
+``signoff/pending`` (iq_records). The histogram shows the 58 samples of the earlier run.
 
 .. image:: records_iq_irr_histogram.png

@@ -140,6 +140,13 @@ fixed seed.
      - schematic, commit be28aae
      - 2026-12-24 16:53
      - 58 of 60 samples ran, IRR 37.44 dB or more; fast_hot samples 13 and 14 failed
+   * - ``iq_mismatch_fast_hot.txt``
+     - ``make record_iq_mismatch RECORD_CORNERS=fast_hot RECORD_TABLES=build/mm_fh``, table copied here
+     - ``signoff sim signoff/bq_iq.toml iq_chain --corner fast_hot --samples 20 -j 6``
+     - fast_hot
+     - schematic, commit 96f4a16 (cells of 0297421)
+     - 2026-12-24 19:46
+     - 19 of 20 samples ran, IRR 38.70 dB or more, offset in operation 5.05 mV at most; sample 6 failed
    * - ``iq_crossing.txt``
      - ``record_iq_crossing``
      - ``tools/crossing.tcl`` with ``benches/iq_conversion.sp`` and ``-param rf_ghz=8`` to 12, ss against bcs and ff against wcs
@@ -410,9 +417,15 @@ samples that ran kept the image rejection at 37.44 dB or more (typical 39.21, sl
 37.44, fast_hot 38.86 dB at worst, each in sample 3), with a gain ratio of at most 0.21 dB
 and a phase error of at most 1.33 degrees (slow_cold, sample 3), where the first IQ pair
 read 0.46 degrees; the amplifier pair's own mismatch sets it. The supply at typical read
-14.27 to 14.98 mA, every lesser gain 9.11 dB or more. The record was not run again after
-the fix, so it does not show the final followers; that stands in ``signoff/pending``
-(iq_records). The first IQ pair kept 34.49 dB or more in its 60 samples
+14.27 to 14.98 mA, every lesser gain 9.11 dB or more. On the final followers (the local sink
+reference, cells of commit 0297421) the record was run again at fast_hot only
+(``doc/records/iq_mismatch_fast_hot.txt``, commit 96f4a16): samples 13, 14 and 16 now
+finish and read 52.36, 43.49 and 40.50 dB with 2.59, 4.14 and 2.48 mV of offset in
+operation, and the 19 samples that finished kept 38.70 dB or more, at most 5.05 mV in
+operation and a phase error of at most 1.23 degrees. Sample 6 stopped with a time step
+too small at ``xbufferq.xqn5`` 18 ns after ``done``, with the IF outputs steady up to that
+point; its cause was not found. A run at typical and slow_cold was started and stopped
+unfinished for time. Both stand in ``signoff/pending`` (iq_records). The first IQ pair kept 34.49 dB or more in its 60 samples
 (``doc/records/first_iq_pair/iq_mismatch.txt``). The contributors to each spread, one
 group of devices mismatched at a time, are in ``doc/records/contributors_balance.txt``,
 ``contributors_quadrature.txt`` and ``contributors_supply.txt``, all run before the LO

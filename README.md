@@ -148,9 +148,12 @@ spread are in `doc/records/contributors_balance.txt`, `contributors_quadrature.t
 (`make record_iq_mismatch`, `doc/records/iq_mismatch.txt`, schematic, 2026-12-24) ran on
 the pull-down with its gates at `nbias` (commit be28aae): fast_hot samples 13 and 14 did
 not finish and sample 16 read 14.5 mV of offset in operation, because that version
-delayed the bias at start-up. The local sink reference of commit 0297421 fixes it (those
-samples' start-up, design notes); the 58 samples that ran read image rejection of at least
-37.44 dB. The record on the final followers is open in `signoff/pending` (iq_records).
+delayed the bias at start-up. The local sink reference of commit 0297421 fixes the start-up;
+the 58 samples that ran read image rejection of at least 37.44 dB. Run again at fast_hot
+on the final followers (`doc/records/iq_mismatch_fast_hot.txt`), 19 of 20 samples finished
+with at least 38.70 dB and at most 5.05 mV in operation, and sample 6 stopped with a time
+step too small at a follower, cause not found; typical and slow_cold were not run again.
+Both are open in `signoff/pending` (iq_records).
 With seeds other than CI's, the quadrature error read up to 0.94 degrees at typical
 (`doc/lo_quadrature.rst`). With the LO amplifiers the lesser path's gain falls 0.29 dB
 from 0 to -6 dBm of LO at slow_cold and 0.42 dB at typical, where the first IQ pair lost
