@@ -533,3 +533,12 @@ only. Sample 16 with the old cells reached locm 1.9 V only after 1.6 µs, so its
 ran on a bias still rising. With the fix samples 13, 14 and 16 reach locm 1.9 V at 0.82,
 0.84 and 0.83 µs (the same copies of their decks to 1.6 µs), and the nominal supply
 reads 14.74 mA (``iq_supply`` at typical; 14.84 mA with 50 µA branches).
+
+*A follower run that stops after calibration (open).* Run again at fast_hot on the final
+followers (``doc/records/iq_mismatch_fast_hot.txt``, commit 96f4a16), sample 6 stopped
+with a time step too small at ``xbufferq.xqn5`` 18 ns after ``done`` and before the LO
+switches to 9.9 GHz. The saved IF outputs are steady to within a few mV up to that point,
+so no oscillation shows before it, and ngspice reported the self-heating model's
+temperature limiter receiving NaN in that run. The same device stopped samples 13 and 14
+of the earlier run. The cause was not found in this work; the sample is open in
+``signoff/pending`` (iq_records).
