@@ -1,4 +1,4 @@
-buckle-quad bias start-up: input-pair tail current after a supply ramp
+buckle-quad start-up: input-pair tail current and every npn13G2's collector-emitter voltage through a supply ramp
 .include $ROOT/cells/bq_downconverter.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/idle_logic.inc
@@ -45,4 +45,5 @@ echo "kick $&ramp" > setup.txt
 echo "band 0.01" >> setup.txt
 echo "final_span 1e-6" >> setup.txt
 .endc
+.include $ROOT/benches/hbt_probes.inc
 .end

@@ -338,6 +338,28 @@ test worst-garbled {a value that is not a number fails} -body {
     wave::worst {1.0 x 2.0} max
 } -returnCodes error -match glob -result {value x is not a number}
 
+# highest collector-emitter voltage
+test vce-peak-orders {the highest unit is found in either column order} -body {
+    set first [write_file vce_a.txt " time vce_1 vce_2\n 0 0.2 1.1\n 1e-9 1.6 0.9\n 2e-9 0.8 1.0\n"]
+    set second [write_file vce_b.txt " time vce_1 vce_2\n 0 1.1 0.2\n 1e-9 0.9 1.6\n 2e-9 1.0 0.8\n"]
+    list [measure::vce_peak [wave::read $first] 0 Inf] [measure::vce_peak [wave::read $second] 0 Inf]
+} -result {1.6 1.6}
+
+test vce-peak-window {a peak outside the window is not read} -body {
+    set path [write_file vce_window.txt " time vce_1 vce_2\n 0 1.9 0.4\n 1e-9 1.2 0.5\n 2e-9 1.3 0.6\n"]
+    list [measure::vce_peak [wave::read $path] 1e-9 2e-9] [measure::vce_peak [wave::read $path] 0 0]
+} -result {1.3 1.9}
+
+test vce-peak-empty-window {a window with no samples fails} -body {
+    set path [write_file vce_empty.txt " time vce_1\n 0 1.0\n 1e-9 1.1\n 2e-9 1.2\n"]
+    measure::vce_peak [wave::read $path] 3e-9 4e-9
+} -returnCodes error -match glob -result {no collector-emitter samples of vce_1*}
+
+test vce-peak-no-unit {a waveform without a unit fails} -body {
+    set path [write_file vce_none.txt " time\n 0\n 1e-9\n 2e-9\n"]
+    measure::vce_peak [wave::read $path] 0 Inf
+} -returnCodes error -match glob -result {*no collector-emitter column}
+
 # waveform files
 test read-good {a written waveform reads back} -body {
     set path [write_file good.txt " time v(ifp) v(ifn)\n 0 1.2 1.1\n 1e-12 1.3 1.0\n 2e-12 1.2 1.1\n"]

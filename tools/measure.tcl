@@ -328,6 +328,31 @@ proc measure::irr_db {ratio_db error_deg} {
     return [wave::db10 [expr {$wanted / $image}]]
 }
 
+# highest collector-emitter voltage
+# Largest value of every column but time in an hbt.txt waveform, between start and
+# stop. A unit with no sample in the window fails, so a short run is never a pass.
+proc measure::vce_peak {wave start stop} {
+    set time [wave::column $wave time]
+    set peaks {}
+    foreach name [dict keys [dict get $wave column]] {
+        if {$name eq "time"} continue
+        set window {}
+        foreach t $time vce [wave::column $wave $name] {
+            if {$t >= $start && $t <= $stop} {
+                lappend window $vce
+            }
+        }
+        if {[llength $window] == 0} {
+            error "no collector-emitter samples of $name from $start to $stop"
+        }
+        lappend peaks [lindex [wave::worst $window max] 0]
+    }
+    if {[llength $peaks] == 0} {
+        error "waveform [dict get $wave path] has no collector-emitter column"
+    }
+    return [lindex [wave::worst $peaks max] 0]
+}
+
 proc measure::report {name value} {
     if {![wave::number $value]} {
         error "figure $name is not a number: $value"

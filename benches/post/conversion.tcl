@@ -16,13 +16,6 @@ measure::report supply_ma [wave::mean $time $supply $start $stop]
 
 # highest collector-emitter voltage of any unit, in operation and at the operating point
 set hbt [wave::read [file join $folder hbt.txt]]
-set peaks {}
-set initial {}
-foreach name [dict keys [dict get $hbt column]] {
-    if {$name eq "time"} continue
-    set vce [wave::column $hbt $name]
-    lappend peaks [lindex [wave::worst $vce max] 0]
-    lappend initial [lindex $vce 0]
-}
-measure::report vce_max_v [lindex [wave::worst $peaks max] 0]
-measure::report vce_dc_max_v [lindex [wave::worst $initial max] 0]
+set first [lindex [wave::column $hbt time] 0]
+measure::report vce_max_v [measure::vce_peak $hbt $first Inf]
+measure::report vce_dc_max_v [measure::vce_peak $hbt $first $first]

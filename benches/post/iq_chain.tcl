@@ -73,28 +73,8 @@ measure::report supply_ma [wave::mean $time $supply $start $stop]
 
 # highest collector-emitter voltage of any unit, in operation and during calibration
 set hbt [wave::read [file join $folder hbt.txt]]
-set hbt_time [wave::column $hbt time]
-set operating_peaks {}
-set calibration_peaks {}
-foreach name [dict keys [dict get $hbt column]] {
-    if {$name eq "time"} continue
-    set operating_vce {}
-    set calibration_vce {}
-    foreach t $hbt_time vce [wave::column $hbt $name] {
-        if {$t >= $start && $t <= $stop} {
-            lappend operating_vce $vce
-        } elseif {$t >= $release && $t <= $finish} {
-            lappend calibration_vce $vce
-        }
-    }
-    if {[llength $operating_vce] == 0 || [llength $calibration_vce] == 0} {
-        error "no collector-emitter samples of $name in the operating or calibration window"
-    }
-    lappend operating_peaks [lindex [wave::worst $operating_vce max] 0]
-    lappend calibration_peaks [lindex [wave::worst $calibration_vce max] 0]
-}
-measure::report vce_max_v [lindex [wave::worst $operating_peaks max] 0]
-measure::report vce_calibration_max_v [lindex [wave::worst $calibration_peaks max] 0]
+measure::report vce_max_v [measure::vce_peak $hbt $start $stop]
+measure::report vce_calibration_max_v [measure::vce_peak $hbt $release $finish]
 
 # wall time of the simulation, from the deck's start to the waveform's write
 set seconds [expr {[file mtime [file join $folder iq_chain.txt]] - [file mtime [file join $folder run.sp]]}]

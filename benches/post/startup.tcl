@@ -9,3 +9,7 @@ dict with setup {}
 
 set settle [measure::settle_time [wave::column $run time] [wave::column $run tailp] $kick $band $final_span 0]
 measure::report tail_settle_us [expr {$settle * 1e6}]
+
+# highest collector-emitter voltage of any unit over the whole run, from t = 0
+set hbt [wave::read [file join $folder hbt.txt]]
+measure::report vce_max_v [measure::vce_peak $hbt 0 Inf]
