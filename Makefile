@@ -10,7 +10,7 @@ SAR_IMAGE := build/sar/bq_sar.vvp
 IQ_SAR_IMAGE := build/sar/bq_iq_sar.vvp
 LAYOUT_GDS := build/layout/bq_core.gds
 
-.PHONY: all generated sar test signoff pending check minutes blocks crossings clean
+.PHONY: all generated sar test signoff pending check minutes blocks crossings startup_crossings clean
 
 # everything the chain simulates, the drawn core among it
 all: generated sar $(LAYOUT_GDS)
@@ -86,6 +86,34 @@ crossings: generated sar layout
 	        -bench benches/$$bench.sp -netlist $(CROSSING_CORE) $$post -out $(CROSSING_OUT)/$$bench.ff_wcs || exit 1; \
 	done > $(CROSSING_OUT)/results.txt 2>&1 || status=1; \
 	cat $(CROSSING_OUT)/results.txt; exit $$status
+
+# start-up and power cycle of both variants, each with the post script that reads it,
+# at the crossings and the power cycle also at the corners, outside CI
+STARTUP_BENCHES := buckle_quad:startup:startup buckle_quad:power_cycle:vce_peak \
+    bq_iq:iq_startup:vce_peak bq_iq:iq_power_cycle:vce_peak
+STARTUP_OUT := build/crossing_startup
+
+startup_crossings: generated sar layout
+	mkdir -p $(STARTUP_OUT)
+	signoff extract signoff/bq_core.toml bq_core
+	@status=0; for entry in $(STARTUP_BENCHES); do \
+	    config=signoff/$$(echo $$entry | cut -d: -f1).toml; bench=$$(echo $$entry | cut -d: -f2); \
+	    post=benches/post/$$(echo $$entry | cut -d: -f3).tcl; \
+	    netlist=""; [ $$config = $(CONFIG) ] && netlist="-netlist $(CROSSING_CORE)"; \
+	    ramps="1"; case $$bench in *startup) ramps="1 100";; esac; \
+	    case $$bench in *power_cycle) for corner in typical slow_cold fast_hot; do \
+	        signoff sim $$config $$bench --corner $$corner --out $(STARTUP_OUT)/$$bench.$$corner || exit 1; done;; esac; \
+	    signoff sim $$config $$bench --corner slow_cold --at vdd=2.625 --out $(STARTUP_OUT)/$$bench.slow_cold_high || exit 1; \
+	    signoff sim $$config $$bench --corner fast_hot --at vdd=2.375 --at vlogic=1.14 --out $(STARTUP_OUT)/$$bench.fast_hot_low || exit 1; \
+	    for ramp in $$ramps; do \
+	        param=""; case $$bench in *startup) param="-param ramp_us=$$ramp";; esac; \
+	        echo "$$bench ss_bcs ramp $$ramp us:"; $(TCLSH) tools/crossing.tcl -mos ss -passives bcs -temp -40 -vdd 2.375 -vlogic 1.14 \
+	            -bench benches/$$bench.sp $$netlist -post $$post $$param -out $(STARTUP_OUT)/$$bench.ss_bcs.$$ramp || exit 1; \
+	        echo "$$bench ff_wcs ramp $$ramp us:"; $(TCLSH) tools/crossing.tcl -mos ff -passives wcs -temp 85 -vdd 2.625 -vlogic 1.26 \
+	            -bench benches/$$bench.sp $$netlist -post $$post $$param -out $(STARTUP_OUT)/$$bench.ff_wcs.$$ramp || exit 1; \
+	    done; \
+	done > $(STARTUP_OUT)/results.txt 2>&1 || status=1; \
+	cat $(STARTUP_OUT)/results.txt; exit $$status
 
 # the drawn core, from the kit's device generators and its npn13G2 cell; layout always
 # draws it again, and the file target only where it is missing or older than its script

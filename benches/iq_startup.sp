@@ -3,6 +3,8 @@ buckle-quad iq pair start-up: every npn13G2's collector-emitter voltage through 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/idle_logic.inc
 .options method=gear reltol=1e-4 rshunt=1e12
+* ramp of a plain run, such as a crossing deck; signoff sets its own after the deck
+.param ramp_us = 1
 .csparam ramp = {ramp_us*1e-6}
 
 vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})

@@ -66,6 +66,15 @@ xmsp startup gnd vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ; weak pull-up, under 1 
 xmsn startup nbias gnd gnd sg13_hv_nmos w=2u l=1u ng=1 ; overrides the pull-up
 xmsk mirror startup gnd gnd sg13_hv_nmos w=1u l=1u ng=1 ; kick, limited by mp2
 
+* locm hold
+* the quad's collectors follow vdd through their loads while the core is still off, so
+* locm is pulled up to vdd until the core runs: the quad bases lift its emitters and
+* keep every npn13G2 below 1.5 V through the ramp. run rises as the core's current
+* comes up, about a fifth of it at typical, and the hold then sits near vgs = 0.
+xmrun run mirror vdd vdd sg13_hv_pmos w=20u l=2u ng=2 ; 12.5 uA in saturation, 7 uA into xrrun at 27 C
+xrrun run gnd gnd rhigh w=0.5u l=110u ; 360 kohm, holds run at ground without vdd
+xmhold locm run vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; charges xclocm faster than vdd rises from 0.9 V at ss, -40 C
+
 * nbias reference
 xmp3 nbias mirror vdd vdd sg13_hv_pmos w=320u l=2u ng=32 ; 4x the core, 200 uA
 xmnref nbias nbias gnd gnd sg13_hv_nmos w=16u l=1u ng=4 ; reference for every sink, 4 um fingers at 50 uA each
