@@ -28,6 +28,8 @@ xlogicq trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 cmpq_clk cmpq vlogic 0 idle_lo
 xdut rf lop lon ifip ifin ifqp ifqn trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5
 + cmpi_clk cmpq_clk cmpi cmpq vdd vlogic 0 bq_iq_downconverter
 
+.save v(ifip) v(ifin) v(ifqp) v(ifqn)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -35,6 +37,11 @@ set wr_vecnames
 let stop = ramp + 5e-6
 let step = stop / 4000
 tran 1n $&stop 0 $&step uic
+let last = length(v(ifip)) - 1
+let ifi_cm = (v(ifip)[last] + v(ifin)[last]) / 2
+let ifq_cm = (v(ifqp)[last] + v(ifqn)[last]) / 2
+echo "ifi_cm_v = $&ifi_cm"
+echo "ifq_cm_v = $&ifq_cm"
 .endc
 .include $ROOT/benches/iq_hbt_probes.inc
 .end

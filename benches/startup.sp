@@ -27,6 +27,7 @@ xdut rf lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp vdd vlog
 * their names in the extracted core and the sinks do not
 .save @q.xdut.xcore.xqinp1.qnpn13g2[ie] @q.xdut.xcore.xqinp2.qnpn13g2[ie]
 .save @q.xdut.xcore.xqinn1.qnpn13g2[ie] @q.xdut.xcore.xqinn2.qnpn13g2[ie]
+.save v(ifp) v(ifn)
 .control
 set num_threads=1
 set wr_singlescale
@@ -42,6 +43,8 @@ if tailn[last] < tailp[last]
   let tail = 1000 * tailn[last]
 end
 echo "tail_ma = $&tail"
+let if_cm = (v(ifp)[last] + v(ifn)[last]) / 2
+echo "if_cm_v = $&if_cm"
 wrdata startup.txt tailp
 echo "kick $&ramp" > setup.txt
 echo "band 0.01" >> setup.txt
