@@ -26,11 +26,16 @@ xlogicq trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 cmpq_clk cmpq vlogic 0 idle_lo
 xdut rf lop lon ifip ifin ifqp ifqn trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5
 + cmpi_clk cmpq_clk cmpi cmpq vdd vlogic 0 bq_iq_downconverter
 
+.save v(ifip) v(ifin) v(ifqp) v(ifqn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 23u 0 5n uic
+let ifi_cm = (v(ifip) + v(ifin)) / 2
+let ifq_cm = (v(ifqp) + v(ifqn)) / 2
+meas tran ifi_cm_v find ifi_cm at=23u
+meas tran ifq_cm_v find ifq_cm at=23u
 .endc
 .include $ROOT/benches/iq_hbt_probes.inc
 .end

@@ -233,3 +233,85 @@ Every row of the IQ configuration is met at both, except the supply current, who
 limit the specification states at typical alone, and which reads 17.81 mA at fast_hot as
 it does at the corner itself (18.1 to 18.3 mA). The highest Vce, 1.178 V at slow_cold on
 2.625 V, stays below the 1.35 V that the headroom plan allows for DC.
+
+Start-up and power cycle
+------------------------
+
+``make startup_crossings`` ran ``startup`` and ``iq_startup`` at the crossings, with
+ramps of 1 and 100 µs, and the power cycles ``power_cycle`` and ``iq_power_cycle`` (vdd up
+in 1 µs, down in 1 µs, off for 10 µs, back in 1 µs) at the corners and the crossings, on
+the cells of commit c8e759e (2026-12-25), without mismatch. Each reads the highest
+collector-emitter voltage of every npn13G2 from t = 0. The single converter ran on the
+extracted core and the IQ pair on the schematic. The corners' ramps are the CI rows'
+(``signoff sim``, same cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - highest Vce, V
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_cold high
+     - fast_hot low
+     - ss_bcs
+     - ff_wcs
+   * - ``startup``, 1 µs
+     - 1.141
+     - 1.092
+     - 1.203
+     - 1.150
+     - 1.166
+     - 1.076
+     - 1.197
+   * - ``startup``, 100 µs
+     - 1.052
+     - 1.082
+     - 1.092
+     - 1.150
+     - 1.092
+     - 1.076
+     - 1.105
+   * - ``power_cycle``
+     - 1.137
+     - 1.221
+     - 1.203
+     - 1.257
+     - 1.166
+     - 1.076
+     - 1.195
+   * - ``iq_startup``, 1 µs
+     - 1.219
+     - 1.163
+     - 1.251
+     - 1.168
+     - 1.240
+     - 1.152
+     - 1.260
+   * - ``iq_startup``, 100 µs
+     - 1.114
+     - 1.096
+     - 1.128
+     - 1.142
+     - 1.128
+     - 1.091
+     - 1.134
+   * - ``iq_power_cycle``
+     - 1.219
+     - 1.280
+     - 1.251
+     - 1.298
+     - 1.240
+     - 1.244
+     - 1.260
+
+Every unit stays below the 1.5 V limit everywhere. Through the ramps the highest units
+are the common-base pair, whose collectors the quad holds up while the sinks pull its
+emitters down, and at ff_wcs an IQ follower. Through the power cycles they are the quad
+and the LO amplifiers as the supply returns, after the fall has left the quad emitters
+below ground. The
+bias and the tail current recover after every cycle (``power_cycle`` reads the same tail
+as ``startup`` at each corner, and ``iq_power_cycle`` the same output common mode as
+``iq_startup``). Before the locm hold (commit 7e5aa17) the quad read 1.76,
+1.86 and 1.71 V at typical, slow_cold and fast_hot through a 1 µs ramp, and the LO
+amplifiers 1.76, 1.85 and 1.71 V.

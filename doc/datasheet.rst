@@ -10,7 +10,9 @@ The RF port is the delta port of a lumped-distributed phase-inverter rat-race co
 whose two antiphase outputs are AC-coupled into the emitters of a common-base npn13G2
 pair. The pair itself presents the coupler's 50 ohm termination. An npn13G2 switching
 quad commutates the collector currents into rsil loads, and emitter followers drive the
-IF outputs. A PTAT bias holds the input match over temperature. After reset, a SAR nulls
+IF outputs. A PTAT bias holds the input match over temperature, and at power-up it
+holds the LO common mode at ``vdd`` until its core runs, so that the quad's bases lift
+its emitters while its collectors follow the supply. After reset, a SAR nulls
 the IF DC offset through a 6-bit current-steering DAC on the load nodes, reading a
 StrongARM comparator that senses ``ifp`` and ``ifn`` through an RC low-pass. The LO keeps
 switching while this happens, and the comparator is clocked only while calibrating.
@@ -109,7 +111,10 @@ Performance
 
 Every figure below is from the whole ``.ci/run`` on a clean clone of commit a3febca on
 2026-12-24, with an empty HOME, which ended ``SIGNOFF PASS`` on
-``signoff/bq_core.toml``, ``signoff/buckle_quad.toml`` and ``signoff/bq_iq.toml``. The worst figure over the
+``signoff/bq_core.toml``, ``signoff/buckle_quad.toml`` and ``signoff/bq_iq.toml``. The start-up row marked with commit c8e759e is from
+``signoff sim signoff/buckle_quad.toml startup`` at the three corners on that commit, which
+adds the locm hold to the bias; the hold leaves the operating point as it was and moves
+the mismatch draws, and the rows with samples were not run again outside CI. The worst figure over the
 corners (and mismatch samples, where the row has them) is given with the corner that
 gave it. In the column "from", "extracted core" means that ``bq_core`` was simulated as
 its extracted layout (capacitance only) and every other block as its schematic, "model"
@@ -144,10 +149,16 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - 10.60 mA
      - typical
      - extracted core
-   * - highest Vce of any npn13G2
+   * - highest Vce of any npn13G2 in operation, 10 GHz RF and 9.9 GHz LO
      - at most 1.5 V
      - 1.082 V
      - slow_cold
+     - extracted core
+   * - highest Vce of any npn13G2 from t = 0 through a 1 or 100 us supply ramp to
+       operation (``signoff sim``, commit c8e759e)
+     - at most 1.5 V
+     - 1.203 V
+     - fast_hot, 1 us ramp
      - extracted core
    * - IF offset after calibration, 6 samples a corner
      - within 8 mV
@@ -357,7 +368,8 @@ IQ performance
 ~~~~~~~~~~~~~~
 
 Every figure below is from the schematic in the whole ``.ci/run`` of commit
-0297421 (LO amplifiers, followers with the active pull-down), ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
+0297421 (LO amplifiers, followers with the active pull-down), except those marked with
+commit c8e759e, ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
 on the ``iq_chain`` rows and ten on the others as the table says. ``iq_chain`` ramps
 ``vdd`` over 1 us, releases ``rst`` 1 us later, calibrates both paths with the LO at 1 GHz
 set from two probe tones to the base drive that 0 dBm gives at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a
@@ -395,33 +407,38 @@ transient after the operating point.
      - at most 10
      - 9
      - slow_cold, sample 1
-   * - highest npn13G2 Vce in operation
+   * - highest npn13G2 Vce in operation and through calibration
      - at most 1.5 V
      - 1.159 V
      - fast_hot, sample 1
+   * - highest npn13G2 Vce from t = 0 through a 1 or 100 us supply ramp to operation
+       (``iq_startup``, commit c8e759e)
+     - at most 1.5 V
+     - 1.251 V
+     - fast_hot, 1 us ramp
    * - supply current, both rails, both quads switching at 9.9 GHz, 10 mismatch samples
      - at most 16 mA
-     - 14.89 mA (13.97 to 14.89)
-     - typical, sample 3
+     - 15.49 mA (14.47 to 15.49, commit c8e759e)
+     - typical, sample 8
    * - the same without mismatch
      - at most 16 mA
-     - 14.74 mA
+     - 14.75 mA (commit c8e759e)
      - typical
    * - LO quadrature error at the quad bases through the LO amplifiers against Q leading I, 7.9 to 12 GHz, .ac, 10 samples a corner
      - at most 1 degree
-     - 0.887 degrees
-     - slow_cold, sample 1
+     - 1.116 degrees, unmet (commit c8e759e; 0.887 in the run of 0297421)
+     - slow_cold, sample 9
    * - gain ratio of the RF currents into the Q and I quads, 8 to 12 GHz, both quads held, 10 samples a corner
      - at most 0.4 dB
-     - 0.310 dB
-     - slow_cold, sample 1
+     - 0.308 dB (commit c8e759e)
+     - slow_cold, sample 10
    * - phase of the same currents
      - at most 1 degree
-     - 0.310 degrees
-     - slow_cold, sample 8
+     - 0.539 degrees (commit c8e759e)
+     - slow_cold, sample 2
    * - delta-port S11, 8 to 12 GHz, both quads held, 10 samples a corner
      - at most -9 dB
-     - -11.92 dB
+     - -11.90 dB (commit c8e759e)
      - slow_cold, sample 8
    * - LO-to-RF isolation at the delta port, LO at 8, 10 and 12 GHz, 2 samples a corner
      - at least 30 dB
@@ -440,9 +457,19 @@ crossing of ``loqp`` and ``loqn`` at the polyphase's outputs
 sample. Without mismatch the polyphase holds 0.19 to 0.32 degrees at the corners and at
 both passive crossings (``doc/lo_quadrature.rst``). The followers draw 8.68 mA in all at
 typical, 2.16 to 2.18 mA a side (the -30 dBm run of ``doc/records/iq_compression.txt``,
-commit 8b6957e). With the local sink references of commit 0297421 the nominal supply at
-typical reads 14.74 mA (``signoff sim signoff/bq_iq.toml iq_supply --corner typical``),
-which leaves 1.26 mA of the specification's 16 mA. The 20-sample
+commit 8b6957e). With the local sink references of commit 0297421 and the locm hold of
+commit c8e759e the nominal supply at typical reads 14.75 mA (``signoff sim
+signoff/bq_iq.toml iq_supply --corner typical``), which leaves 1.25 mA of the
+specification's 16 mA.
+
+The locm hold leaves the operating point as it was but moves the mismatch draws of every
+device after the bias in the netlist. The rows marked with commit c8e759e were run again
+on it with ``signoff sim`` at each row's corners. The quadrature row then read 1.116
+degrees at slow_cold and 1.020 at typical, and the cells before the hold read up to 2.84
+degrees over 30 samples of the same seeds, with 4 or 5 of 30 above 1 degree at every
+corner (``doc/records/iq_quadrature_30.txt``). The LO amplifiers' spread misses the
+quadrature limit in about one sample in seven, and the row is open in
+``signoff/pending``. The ``iq_chain`` and isolation rows were not run again outside CI. The 20-sample
 chain records at the three corners are under IQ curves below.
 
 IQ curves

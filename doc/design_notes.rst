@@ -499,6 +499,16 @@ the drive into the amplifier falling from 0.161 to 0.136 V at slow_cold, so neit
 kept. CI's samples read at most 0.89 degree at slow_cold, 0.68 at typical and 0.60 at
 fast_hot, so the row holds with a margin of about 0.1 degree at slow_cold.
 
+*Quadrature under other draws (open).* The locm hold added to ``bq_bias`` sits ahead of
+the core in the netlist, so every device after it draws other mismatch values with the
+same seeds. CI's 10 samples then read 1.116 degrees at slow_cold and 1.020 at typical.
+The nominal error did not move (0.292 degrees at slow_cold before and after), and 30
+samples of the same seeds on the cells before the hold read up to 2.84 degrees at
+slow_cold, with 4 or 5 samples of 30 above 1 degree at every corner
+(``doc/records/iq_quadrature_30.txt``). The amplifier pair's spread therefore misses the
+limit in about one sample in seven, which the first 10 draws did not show. It is not
+mended, and the row stands in ``signoff/pending``.
+
 *Followers cut off before the compression point.* The IQ pair's input 1 dB compression
 point at typical fell from -12.59 dBm in the first IQ pair (followers at 3.0 mA a side)
 to -15.58 dBm with the followers at 2.2 mA (``make record_iq_compression_typical``,
@@ -542,3 +552,35 @@ so no oscillation shows before it, and ngspice reported the self-heating model's
 temperature limiter receiving NaN in that run. The same device stopped samples 13 and 14
 of the earlier run. The cause was not found in this work; the sample is open in
 ``signoff/pending`` (iq_records).
+
+Collector-emitter voltage at power-up
+-------------------------------------
+
+Read over the whole run from t = 0, ``startup`` found the quad at 1.76 V at typical,
+1.86 V at slow_cold and 1.71 V at fast_hot through a 1 µs supply ramp (extracted core),
+and ``iq_startup`` found the LO amplifier pairs at 1.76, 1.85 and 1.71 V (schematic),
+both at commit 7e5aa17. The PTAT core starts only once vdd passes about 1.6 V, and locm,
+which sets the quad bases and, through the polyphase, the amplifiers' bases, then rises
+at the replica's current into 5.4 pF. Meanwhile the collectors follow vdd through their
+unloaded resistors, and once nbias rises the tail sinks pull the quad emitters to ground
+through the saturated common-base pair.
+
+Fix: a PMOS in ``bq_bias`` (``xmhold``) pulls locm to vdd until the core runs. Its gate
+is held at ground by 360 kohm of rhigh, which needs no supply, and is lifted by a copy of
+the core's mirror current, so the hold lets go as the core's current comes up and sits
+near vgs = 0 in operation. locm moved by 21 µV at fast_hot, and the supply rises by
+about 7 µA. The highest start-up figure is now the common-base pair's, whose collectors
+the quad holds up while the sinks pull its emitters down.
+
+Two earlier holds failed a power cycle (vdd down in 1 µs, off for 10 µs, back in 1 µs) at
+slow_cold, in plain ngspice copies of the ``startup`` deck. The fall leaves the quad
+emitters at -0.36 V, so the quad reads vdd plus 0.36 V until locm lifts them. A hold
+gated by an inverter of the start-up node switched only near 1.3 V of vdd and read
+1.57 V. A hold of 20/1 µm gated through the resistor was too weak at -40 C and read
+1.56 V. The hold of 40/0.5 µm follows vdd from about 0.9 V.
+
+With the hold (commit c8e759e), the single converter reads 1.09 to 1.20 V through ramps
+of 1 and 100 µs at the three corners and at most 1.26 V over the crossings and the power
+cycles, and the IQ pair reads 1.10 to 1.25 V and at most 1.30 V
+(``signoff sim ... startup``, ``iq_startup`` and ``make startup_crossings``).
+

@@ -364,3 +364,9 @@ gave R27 to R30. The 20-sample mismatch record of the built IQ pair gave R31 and
      - moderate
      - Open: the drawn IQ core's, not drawn yet.
      - Not yet covered.
+   * - R45
+     - Through a 1 µs supply ramp locm lags while the quad collectors follow vdd: 1.86 V
+       at slow_cold, LO amplifiers 1.85.
+     - serious
+     - A PMOS holds locm at vdd until the PTAT core's current comes up.
+     - vce_max_startup, iq_vce_max_startup, ``make startup_crossings``.

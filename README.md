@@ -66,13 +66,14 @@ curves.
 | s11 | at most -9 dB, 8 to 12 GHz | -12.67 dB | slow_cold | extracted core | met |
 | lo_isolation | at least 30 dB | 95.9 dB | typical, LO at 12 GHz, sample 1 | extracted core | met |
 | supply_current | at most 16 mA | 10.60 mA | typical | extracted core | met |
-| vce_max | at most 1.5 V | 1.082 V | slow_cold | extracted core | met |
+| vce_max | at most 1.5 V, in operation (10 GHz RF, 9.9 GHz LO) | 1.082 V | slow_cold | extracted core | met |
 | offset | at most 8 mV | 1.92 mV | fast_hot, sample 3 | extracted core | met |
 | calibration_cycles | at most 10 | 9 | every corner and sample | extracted core | met |
 | offset_before_trim | reported | 0.06 to 8.52 mV | 18 samples | extracted core | reported |
 | function_typical | at least 6 dB | 10.36 dB | typical | extracted core | met |
 | function | at least 6 dB | 8.93 dB | slow_cold | extracted core | met |
 | startup | at least 0.5 mA | 0.825 mA | slow_cold, 1 us ramp | extracted core | met |
+| vce_max_startup | at most 1.5 V, from t = 0 through ramps of 1 and 100 us to operation | 1.203 V (`signoff sim`, commit c8e759e) | fast_hot, 1 us ramp | extracted core | met |
 | bias_stability | at most 1000 ns | 112 ns | typical and slow_cold | extracted core | met |
 | iip3 | at least -8 dBm | -2.05 dBm | slow_cold | model | met |
 | model_agreement | at most 0.5 dB | 0.047 dB | slow_cold | model and extracted core | met |
@@ -102,6 +103,16 @@ a reference of four fingers at 200 uA for the IQ pair's matching, which raised t
 converter's supply from 10.25 to 10.60 mA at typical; the other figures above are this
 run's, with mismatch samples drawn on the new bias.
 
+vce_max_startup reads every npn13G2 from t = 0 through a supply ramp of 1 or 100 us,
+with every node at zero, to operation; vce_max reads them in operation. The bias holds
+locm at vdd until the PTAT core's current comes up (commit c8e759e), so the quad's bases
+lift its emitters while its collectors follow vdd. Without the hold the quad read 1.76
+to 1.86 V through a 1 us ramp (commit 7e5aa17). The hold leaves the operating point as it
+was and moves the mismatch draws, and the single converter's rows with samples were not
+run again outside CI. Outside CI, `make startup_crossings` ran the start-up and a power
+cycle (down in 1 us, off for 10 us, back in 1 us) at the crossings, where every npn13G2
+stayed at or below 1.26 V (`doc/crossings.rst`).
+
 `signoff/bq_core.toml` signs off the drawn core alone: DRC and LVS passed, and its rows
 were met at every corner on the extracted layout.
 
@@ -118,7 +129,12 @@ specification's limit on every row that has a counterpart there. Image rejection
 quadrature error and path balance have limits of the project's own. Every figure in the
 table below is from the schematic, in the whole `.ci/run` of commit 0297421 with the LO
 amplifiers and the followers' active pull-down, whose run time is given under the
-run-time table. Every row is read against the wanted upper sideband, for which Q lags I
+run-time table, except the rows that name commit c8e759e. That commit adds the locm
+hold to the shared bias, which leaves the operating point as it was but moves the
+mismatch draws of every device after it in the netlist, so the rows with samples that
+were run again on it (`signoff sim`, each row's bench at the three corners) are given
+from those runs. iq_chain's and iq_lo_isolation's samples, and the single converter's,
+were not run again outside CI. Every row is read against the wanted upper sideband, for which Q lags I
 by 90 degrees at the IF (Q leads I at the quad bases), so a pair with I and Q crossed
 reads a phase error near 180 degrees and fails.
 
@@ -129,15 +145,24 @@ reads a phase error near 180 degrees and fails.
 | iq_offset | at most 8 mV, after done at 1 GHz | 1.00 mV | fast_hot, sample 1 | same runs | met |
 | iq_operating_offset | at most 8 mV, at 9.9 GHz | 4.40 mV | fast_hot, sample 1 | same runs | met |
 | iq_cycles | at most 10 | 9 | slow_cold, sample 1 | same runs | met |
-| iq_vce_max | at most 1.5 V | 1.159 V | fast_hot, sample 1 | same runs | met |
-| iq_supply | at most 16 mA | 14.89 mA (13.97 to 14.89) | typical, sample 3 | `iq_supply`, typical × 10 samples | met |
-| iq_supply_nominal | at most 16 mA | 14.74 mA | typical, no mismatch | `iq_supply` | met |
-| iq_quadrature | at most 1 degree, 7.9 to 12 GHz, through the LO amplifiers | 0.888 degrees | slow_cold, sample 1 | `iq_quadrature`, 3 corners × 10 samples | met |
-| iq_balance | at most 0.4 dB, 8 to 12 GHz | 0.310 dB | slow_cold, sample 1 | `iq_balance`, 3 corners × 10 samples | met |
-| iq_balance_phase | at most 1 degree, 8 to 12 GHz | 0.310 degrees | slow_cold, sample 8 | same runs | met |
-| iq_s11 | at most -9 dB, 8 to 12 GHz | -11.92 dB | slow_cold, sample 8 | `iq_match`, 3 corners × 10 samples | met |
+| iq_vce_max | at most 1.5 V, in operation and through calibration | 1.159 V | fast_hot, sample 1 | same runs | met |
+| iq_vce_max_startup | at most 1.5 V, from t = 0 through ramps of 1 and 100 us to operation | 1.251 V | fast_hot, 1 us ramp | `iq_startup`, 3 corners × 2 ramps, commit c8e759e | met |
+| iq_supply | at most 16 mA | 15.49 mA (14.47 to 15.49) | typical, sample 8 | `iq_supply`, typical × 10 samples, commit c8e759e | met |
+| iq_supply_nominal | at most 16 mA | 14.75 mA | typical, no mismatch | `iq_supply`, commit c8e759e | met |
+| iq_quadrature | at most 1 degree, 7.9 to 12 GHz, through the LO amplifiers | 1.116 degrees (0.888 in the run of 0297421) | slow_cold, sample 9 | `iq_quadrature`, 3 corners × 10 samples, commit c8e759e | unmet, in `signoff/pending` |
+| iq_balance | at most 0.4 dB, 8 to 12 GHz | 0.308 dB | slow_cold, sample 10 | `iq_balance`, 3 corners × 10 samples, commit c8e759e | met |
+| iq_balance_phase | at most 1 degree, 8 to 12 GHz | 0.539 degrees | slow_cold, sample 2 | same runs | met |
+| iq_s11 | at most -9 dB, 8 to 12 GHz | -11.90 dB | slow_cold, sample 8 | `iq_match`, 3 corners × 10 samples, commit c8e759e | met |
 | iq_lo_isolation | at least 30 dB, LO at 8, 10 and 12 GHz | 97.30 dB | typical, 12 GHz, sample 1 | `iq_lo_isolation`, 3 corners × 3 LO × 2 samples | met |
 | iq_nf_dsb (stretch) | at most 14 dB, estimate from .noise with the LO frozen | 9.20 dB | fast_hot | `iq_noise`, 3 corners | met |
+
+iq_quadrature is unmet on the draws of commit c8e759e: 1.116 degrees at slow_cold (2 of
+10 samples above 1 degree) and 1.020 at typical. The nominal error did not move, and
+the cells before the hold read up to 2.84 degrees over 30 samples of the same seeds at
+slow_cold, with 4 or 5 of 30 above 1 degree at every corner
+(`doc/records/iq_quadrature_30.txt`), so the LO amplifiers' spread misses the limit in
+about one sample in seven, which CI's first draws did not show. The row stands in
+`signoff/pending`, and `signoff/bq_iq.toml` ends `SIGNOFF OPEN` until it is mended.
 
 The two paths are matched by design: each CB unit is DC-isolated with its own coupling
 capacitor and sinks, and is two instances with their own 98 ohm strips; the PTAT core is
@@ -220,7 +245,7 @@ amplifiers and class A followers on a machine loaded by a record, had read 280.9
 one corner before it joined (1.0 core-minute for its six runs at slow_cold) and
 `iq_noise` likewise (0.5 core-minute at fast_hot).
 
-`iq_supply` was timed on one corner before it joined: 0.1 core-minute a run. A run of
+`iq_supply` was timed on one corner before it joined: 0.1 core-minute a run. `iq_startup` was timed at each corner before it joined (commit fc03789, beside other runs): 1.6 to 1.7 core-minutes a corner for its two ramps, 5.0 for its six runs, the longest 1.0 minute, and `startup` with the probes of every npn13G2 took 0.9 to 1.0 a corner. A run of
 the IQ configuration alone, on the same machine (`signoff run signoff/bq_iq.toml`, 7 min
 26 s), took 53.9 core-minutes. A second whole `.ci/run` on a clean clone of commit
 cce261d, which differs from a3febca in documents and `signoff/pending`, also ended
@@ -289,6 +314,7 @@ paths are done. Its reset and its timing are those of `bq_sar`.
 | `make check` | everything CI runs: the tcltest suites, the Icarus compile of the SAR and of the SAR pair, the layout, `signoff run` on `signoff/bq_core.toml`, `signoff/buckle_quad.toml` and `signoff/bq_iq.toml`, a print of `signoff/pending`, and each bench's core-minutes (`make minutes`) |
 | `make blocks` | the block testbenches at the corners that bind them, outside CI |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, process and passive corners, outside CI (`doc/crossings.rst`) |
+| `make startup_crossings` | `startup` and `iq_startup` at the crossings, and the power cycles `power_cycle` and `iq_power_cycle` at the corners and crossings, outside CI (`doc/crossings.rst`) |
 | `make layout_png` | the picture of the drawn core in `doc/`, from its GDS |
 | `make model_corners` | the `model` testbench at each corner, copying the fitted parameter sets into `model/corners/` |
 | `make sar_bench`, `make sar_flow` | the SAR's Icarus testbenches, and the SAR through the stock OpenROAD flow |
