@@ -43,7 +43,10 @@ Ports
      - LO, AC-coupled, 100 ohm differential on-chip termination, 0 dBm available
    * - ``ifp``, ``ifn``
      - out
-     - IF, drives 100 ohm differential at 100 MHz
+     - IF, DC-coupled emitter followers at 1.12 to 1.24 V DC over the three corners
+       (``startup``, commit fc03789); drives a 100 ohm load at 100 MHz connected between
+       ``ifp`` and ``ifn``, floating or AC-coupled; a load with a DC path to ground is not
+       supported
    * - ``trim0`` to ``trim5``
      - in
      - DAC code from the SAR, logic levels; a larger code lowers ``ifp`` - ``ifn``
@@ -85,7 +88,7 @@ Operating conditions
    * - LO drive
      - 0 dBm available into 100 ohm differential (records from -6 to +3 dBm)
    * - IF load
-     - 100 ohm differential at 100 MHz
+     - 100 ohm between ``ifp`` and ``ifn`` at 100 MHz, floating or AC-coupled
    * - SAR clock
      - 20 MHz
    * - reset hold
@@ -346,10 +349,14 @@ from the measured gain ratio g and phase error e of Q against I as
      - LO, AC-coupled, 100 ohm differential on-chip termination, 0 dBm available
    * - ``ifip``, ``ifin``
      - out
-     - I path IF, drives 100 ohm differential at 100 MHz
+     - I path IF, DC-coupled emitter followers at 1.13 to 1.25 V DC over the three
+       corners (``iq_startup``, commit fc03789); drives a 100 ohm load at 100 MHz
+       connected between ``ifip`` and ``ifin``, floating or AC-coupled; a load with a DC
+       path to ground is not supported
    * - ``ifqp``, ``ifqn``
      - out
-     - Q path IF, drives 100 ohm differential at 100 MHz, 90 degrees behind I for the
+     - Q path IF, as ``ifip`` and ``ifin``, with its 100 ohm load between ``ifqp`` and
+       ``ifqn``, 90 degrees behind I for the
        wanted upper sideband (RF above the LO)
    * - ``trimi0`` to ``trimi5``, ``trimq0`` to ``trimq5``
      - in

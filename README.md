@@ -266,7 +266,7 @@ minutes) do not bind.
 |---|---|---|
 | `rf` | in | delta port, 50 ohm, 8 to 12 GHz |
 | `lop`, `lon` | in | LO, AC-coupled, 100 ohm differential on-chip termination, 0 dBm available |
-| `ifp`, `ifn` | out | IF, drives 100 ohm differential at 100 MHz |
+| `ifp`, `ifn` | out | IF, DC-coupled emitter followers at 1.12 to 1.24 V DC over the three corners (`startup`, commit fc03789); drives a 100 ohm load at 100 MHz connected between `ifp` and `ifn`, floating or AC-coupled; a load with a DC path to ground is not supported |
 | `trim0` to `trim5` | in | DAC code from the SAR, logic levels; a higher code lowers `ifp` - `ifn` by about 1 mV a step |
 | `cmp_clk` | in | comparator clock from the SAR, logic levels, evaluates while high |
 | `cmp` | out | comparator decision, logic level, 1 when `ifp` is above `ifn`, held by the SR latch |
@@ -291,8 +291,8 @@ force until the next reset. The `chain` testbench ramps `vdd` over 1 us and rele
 |---|---|---|
 | `rf` | in | delta port, 50 ohm, 8 to 12 GHz |
 | `lop`, `lon` | in | LO, AC-coupled, 100 ohm differential on-chip termination, 0 dBm available |
-| `ifip`, `ifin` | out | I path IF, drives 100 ohm differential at 100 MHz |
-| `ifqp`, `ifqn` | out | Q path IF, drives 100 ohm differential at 100 MHz; the wanted sideband is the upper one (RF above the LO), for which Q is 90 degrees behind I, and every IQ row is read against that relation |
+| `ifip`, `ifin` | out | I path IF, DC-coupled emitter followers at 1.13 to 1.25 V DC over the three corners (`iq_startup`, commit fc03789); drives a 100 ohm load at 100 MHz connected between `ifip` and `ifin`, floating or AC-coupled; a load with a DC path to ground is not supported |
+| `ifqp`, `ifqn` | out | Q path IF, as `ifip` and `ifin`, with its 100 ohm load between `ifqp` and `ifqn`; the wanted sideband is the upper one (RF above the LO), for which Q is 90 degrees behind I, and every IQ row is read against that relation |
 | `trimi0` to `trimi5`, `trimq0` to `trimq5` | in | each path's DAC code from its SAR, logic levels; a higher code lowers that path's IF offset by about 1 mV a step |
 | `cmpi_clk`, `cmpq_clk` | in | each path's comparator clock, logic levels, evaluates while high |
 | `cmpi`, `cmpq` | out | each path's comparator decision, logic level, 1 when its positive output is above its negative |
