@@ -112,12 +112,11 @@ the ninth. The code holds until the next reset. One code step moves ``ifp`` - ``
 Performance
 -----------
 
-Every figure below is from the whole ``.ci/run`` on a clean clone of commit a3febca on
-2026-12-24, with an empty HOME, which ended ``SIGNOFF PASS`` on
-``signoff/bq_core.toml``, ``signoff/buckle_quad.toml`` and ``signoff/bq_iq.toml``. The start-up row marked with commit c8e759e is from
-``signoff sim signoff/buckle_quad.toml startup`` at the three corners on that commit, which
-adds the locm hold to the bias; the hold leaves the operating point as it was and moves
-the mismatch draws, and the rows with samples were not run again outside CI. The worst figure over the
+Every figure below is from the whole ``.ci/run`` on a clean clone of commit a7f1441 on
+2026-12-25, with an empty HOME, which ended ``SIGNOFF PASS`` on
+``signoff/bq_core.toml`` and ``signoff/buckle_quad.toml``. The locm hold of that commit
+leaves the operating point as it was and moves the mismatch draws, so the rows with
+samples read other samples than the earlier runs'. The worst figure over the
 corners (and mismatch samples, where the row has them) is given with the corner that
 gave it. In the column "from", "extracted core" means that ``bq_core`` was simulated as
 its extracted layout (capacitance only) and every other block as its schematic, "model"
@@ -144,8 +143,8 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - LO-to-RF isolation, LO at 8, 10, 12 GHz, 3 samples
      - at least 30 dB
-     - 95.9 dB
-     - typical, LO 12 GHz, sample 1
+     - 103.1 dB
+     - typical, LO 12 GHz, sample 2
      - extracted core
    * - supply current, both rails
      - at most 16 mA
@@ -158,15 +157,15 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - slow_cold
      - extracted core
    * - highest Vce of any npn13G2 from t = 0 through a 1 or 100 us supply ramp to
-       operation (``signoff sim``, commit c8e759e)
+       operation
      - at most 1.5 V
      - 1.203 V
      - fast_hot, 1 us ramp
      - extracted core
    * - IF offset after calibration, 6 samples a corner
      - within 8 mV
-     - 1.92 mV (signed -1.31 to 1.92 mV)
-     - fast_hot, sample 3
+     - 1.29 mV (signed -0.73 to 1.29 mV)
+     - fast_hot, sample 4
      - extracted core
    * - cycles from reset release to done, 6 samples a corner
      - at most 10
@@ -175,7 +174,7 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - offset before trim (reported)
      - none
-     - 0.06 to 8.52 mV
+     - 0.29 to 5.78 mV
      - 18 samples, 6 a corner
      - extracted core
    * - whole circuit: supply ramp, reset, calibration, conversion gain
@@ -200,8 +199,8 @@ and "logic" means the SAR's RTL under Icarus or its routed netlist.
      - extracted core
    * - PTAT loop settling within 1% after a kick
      - at most 1000 ns
-     - 112 ns
-     - typical and slow_cold
+     - 114 ns
+     - slow_cold
      - extracted core
    * - tail sinks' margin above saturation
      - at least 0.1 V
@@ -374,9 +373,8 @@ from the measured gain ratio g and phase error e of Q against I as
 IQ performance
 ~~~~~~~~~~~~~~
 
-Every figure below is from the schematic in the whole ``.ci/run`` of commit
-0297421 (LO amplifiers, followers with the active pull-down), except those marked with
-commit c8e759e, ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
+Every figure below is from the schematic in the whole ``.ci/run`` of commit a7f1441
+named above, ``signoff/bq_iq.toml`` at the three corners, with two mismatch samples a corner
 on the ``iq_chain`` rows and ten on the others as the table says. ``iq_chain`` ramps
 ``vdd`` over 1 us, releases ``rst`` 1 us later, calibrates both paths with the LO at 1 GHz
 set from two probe tones to the base drive that 0 dBm gives at 9.9 GHz, then converts a -30 dBm, 10 GHz RF at a
@@ -396,61 +394,61 @@ transient after the operating point.
      - where
    * - lesser path conversion gain
      - at least 6 dB
-     - 9.13 dB
-     - slow_cold, sample 2
+     - 9.09 dB
+     - slow_cold, sample 1
    * - image rejection, ideal combiner for the upper sideband, after calibration
      - at least 30 dB
-     - 45.97 dB
+     - 36.52 dB
      - slow_cold, sample 1
    * - larger path offset after ``done``, LO at 1 GHz
      - at most 8 mV
-     - 1.00 mV
-     - fast_hot, sample 1
+     - 1.26 mV
+     - typical, sample 2
    * - larger path offset in operation, 9.9 GHz LO and RF applied
      - at most 8 mV
-     - 4.40 mV
-     - fast_hot, sample 1
+     - 3.58 mV
+     - fast_hot, sample 2
    * - cycles from reset release until both paths are done
      - at most 10
      - 9
      - slow_cold, sample 1
-   * - highest npn13G2 Vce in operation and through calibration
+   * - highest npn13G2 Vce in operation, 9.9 GHz LO and 10 GHz RF
      - at most 1.5 V
-     - 1.159 V
-     - fast_hot, sample 1
+     - 1.152 V
+     - fast_hot, sample 2
    * - highest npn13G2 Vce from t = 0 through a 1 or 100 us supply ramp to operation
-       (``iq_startup``, commit c8e759e)
+       (``iq_startup``)
      - at most 1.5 V
      - 1.251 V
      - fast_hot, 1 us ramp
    * - supply current, both rails, both quads switching at 9.9 GHz, 10 mismatch samples
      - at most 16 mA
-     - 15.49 mA (14.47 to 15.49, commit c8e759e)
+     - 15.49 mA (14.47 to 15.49)
      - typical, sample 8
    * - the same without mismatch
      - at most 16 mA
-     - 14.75 mA (commit c8e759e)
+     - 14.75 mA
      - typical
    * - LO quadrature error at the quad bases through the LO amplifiers against Q leading I, 7.9 to 12 GHz, .ac, 10 samples a corner
      - at most 1 degree
-     - 1.116 degrees, unmet (commit c8e759e; 0.887 in the run of 0297421)
+     - 1.116 degrees, unmet (0.887 in the run of 0297421, on other draws)
      - slow_cold, sample 9
    * - gain ratio of the RF currents into the Q and I quads, 8 to 12 GHz, both quads held, 10 samples a corner
      - at most 0.4 dB
-     - 0.308 dB (commit c8e759e)
+     - 0.308 dB
      - slow_cold, sample 10
    * - phase of the same currents
      - at most 1 degree
-     - 0.539 degrees (commit c8e759e)
+     - 0.539 degrees
      - slow_cold, sample 2
    * - delta-port S11, 8 to 12 GHz, both quads held, 10 samples a corner
      - at most -9 dB
-     - -11.90 dB (commit c8e759e)
+     - -11.90 dB
      - slow_cold, sample 8
    * - LO-to-RF isolation at the delta port, LO at 8, 10 and 12 GHz, 2 samples a corner
      - at least 30 dB
-     - 97.30 dB
-     - typical, 12 GHz, sample 1
+     - 98.18 dB
+     - typical, 12 GHz, sample 2
    * - DSB noise figure of the worse path, estimate from .noise with the LO frozen (stretch)
      - at most 14 dB
      - 9.20 dB
@@ -458,10 +456,11 @@ transient after the operating point.
 
 The polyphase slip (``tests/faults/polyphase_wrong_phase.patch``, a second-stage
 capacitor on the 0 degree node in place of the 180 degree node) was caught by the
-quadrature row at 2.42 degrees (slow_cold, 11 of 30 samples above 1 degree), and the
-crossing of ``loqp`` and ``loqn`` at the polyphase's outputs
+quadrature row at 2.42 degrees (slow_cold, 11 of 30 samples above 1 degree) in the run of
+0297421, and the crossing of ``loqp`` and ``loqn`` at the polyphase's outputs
 (``tests/faults/polyphase_crossed_outputs.patch``) at 179.7 to 180 degrees in every
-sample. Without mismatch the polyphase holds 0.19 to 0.32 degrees at the corners and at
+sample. In the run of a7f1441 neither could be judged, because the quadrature row fails
+without them. Without mismatch the polyphase holds 0.19 to 0.32 degrees at the corners and at
 both passive crossings (``doc/lo_quadrature.rst``). The followers draw 8.68 mA in all at
 typical, 2.16 to 2.18 mA a side (the -30 dBm run of ``doc/records/iq_compression.txt``,
 commit 8b6957e). With the local sink references of commit 0297421 and the locm hold of
@@ -470,13 +469,14 @@ signoff/bq_iq.toml iq_supply --corner typical``), which leaves 1.25 mA of the
 specification's 16 mA.
 
 The locm hold leaves the operating point as it was but moves the mismatch draws of every
-device after the bias in the netlist. The rows marked with commit c8e759e were run again
-on it with ``signoff sim`` at each row's corners. The quadrature row then read 1.116
-degrees at slow_cold and 1.020 at typical, and the cells before the hold read up to 2.84
+device after the bias in the netlist. The quadrature row then read 1.116 degrees at
+slow_cold and 1.020 at typical, and the same samples brought the least image rejection
+down to 36.52 dB. The cells before the hold read up to 2.84
 degrees over 30 samples of the same seeds, with 4 or 5 of 30 above 1 degree at every
 corner (``doc/records/iq_quadrature_30.txt``). The LO amplifiers' spread misses the
-quadrature limit in about one sample in seven, and the row is open in
-``signoff/pending``. The ``iq_chain`` and isolation rows were not run again outside CI. The 20-sample
+quadrature limit in about one sample in seven. The row is open in ``signoff/pending``,
+with the two polyphase faults that it judges, which catch nothing while it fails without
+them. The 20-sample
 chain records at the three corners are under IQ curves below.
 
 IQ curves

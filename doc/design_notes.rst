@@ -506,8 +506,10 @@ The nominal error did not move (0.292 degrees at slow_cold before and after), an
 samples of the same seeds on the cells before the hold read up to 2.84 degrees at
 slow_cold, with 4 or 5 samples of 30 above 1 degree at every corner
 (``doc/records/iq_quadrature_30.txt``). The amplifier pair's spread therefore misses the
-limit in about one sample in seven, which the first 10 draws did not show. It is not
-mended, and the row stands in ``signoff/pending``.
+limit in about one sample in seven, which the first 10 draws did not show. The whole run
+of commit a7f1441 read the same 1.116 degrees, and the two polyphase faults that this row
+judges could not be judged, since the row fails without them. It is not mended, and the
+row and both faults stand in ``signoff/pending``.
 
 *Followers cut off before the compression point.* The IQ pair's input 1 dB compression
 point at typical fell from -12.59 dBm in the first IQ pair (followers at 3.0 mA a side)

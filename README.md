@@ -46,11 +46,14 @@ sideband (RF above the LO), for which Q lags I by 90 degrees.
 
 ## Results
 
-Figures are from the whole `.ci/run` on a clean clone of commit a3febca on 2026-12-24,
+Figures are from the whole `.ci/run` on a clean clone of commit a7f1441 on 2026-12-25,
 with an empty HOME, which ran `signoff run` on `signoff/bq_core.toml`,
-`signoff/buckle_quad.toml` and `signoff/bq_iq.toml`, and all three ended `SIGNOFF PASS`.
-`make`, the README's first command, passed on a clone of its own beside it (the chain at
-typical: 10.36 dB, 0.52 mV, 9 cycles). In the column "from", "extracted core" means that
+`signoff/buckle_quad.toml` and `signoff/bq_iq.toml`. The first two ended `SIGNOFF PASS`.
+`signoff/bq_iq.toml` ended `SIGNOFF FAIL`, because iq_quadrature, open in
+`signoff/pending`, fails without its two planted faults, so that they could catch
+nothing; the two faults have stood in `signoff/pending` since. `make`, the README's first
+command, passed on a clone of its own beside it (the chain at typical: 10.36 dB,
+0.52 mV, 9 cycles). In the column "from", "extracted core" means that
 `bq_core` was simulated as its extracted layout (capacitance only) and every other block
 as its schematic, which `signoff` reports as "met on the schematic". "Schematic" means
 that every block was simulated as its schematic, as for the whole IQ pair, whose core is
@@ -64,17 +67,17 @@ curves.
 |---|---|---|---|---|---|
 | gain | at least 6 dB | 8.90 dB | slow_cold | extracted core | met |
 | s11 | at most -9 dB, 8 to 12 GHz | -12.67 dB | slow_cold | extracted core | met |
-| lo_isolation | at least 30 dB | 95.9 dB | typical, LO at 12 GHz, sample 1 | extracted core | met |
+| lo_isolation | at least 30 dB | 103.1 dB | typical, LO at 12 GHz, sample 2 | extracted core | met |
 | supply_current | at most 16 mA | 10.60 mA | typical | extracted core | met |
 | vce_max | at most 1.5 V, in operation (10 GHz RF, 9.9 GHz LO) | 1.082 V | slow_cold | extracted core | met |
-| offset | at most 8 mV | 1.92 mV | fast_hot, sample 3 | extracted core | met |
+| offset | at most 8 mV | 1.29 mV | fast_hot, sample 4 | extracted core | met |
 | calibration_cycles | at most 10 | 9 | every corner and sample | extracted core | met |
-| offset_before_trim | reported | 0.06 to 8.52 mV | 18 samples | extracted core | reported |
+| offset_before_trim | reported | 0.29 to 5.78 mV | 18 samples | extracted core | reported |
 | function_typical | at least 6 dB | 10.36 dB | typical | extracted core | met |
 | function | at least 6 dB | 8.93 dB | slow_cold | extracted core | met |
 | startup | at least 0.5 mA | 0.825 mA | slow_cold, 1 us ramp | extracted core | met |
-| vce_max_startup | at most 1.5 V, from t = 0 through ramps of 1 and 100 us to operation | 1.203 V (`signoff sim`, commit c8e759e) | fast_hot, 1 us ramp | extracted core | met |
-| bias_stability | at most 1000 ns | 112 ns | typical and slow_cold | extracted core | met |
+| vce_max_startup | at most 1.5 V, from t = 0 through ramps of 1 and 100 us to operation | 1.203 V | fast_hot, 1 us ramp | extracted core | met |
+| bias_stability | at most 1000 ns | 114 ns | slow_cold | extracted core | met |
 | iip3 | at least -8 dBm | -2.05 dBm | slow_cold | model | met |
 | model_agreement | at most 0.5 dB | 0.047 dB | slow_cold | model and extracted core | met |
 | sar_bench | 0 failures | 0 of 300 calibrations and 32 of the pair | one run | logic and model | met |
@@ -89,7 +92,7 @@ curves.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| offset_signed | -8 to 8 mV | -1.31 to 1.92 mV | fast_hot | extracted core | met |
+| offset_signed | -8 to 8 mV | -0.73 to 1.29 mV | fast_hot | extracted core | met |
 | chain_offset | at most 8 mV | 0.66 mV | fast_hot | extracted core | met |
 | chain_cycles | at most 10 | 9, and 8 at fast_hot | every corner | extracted core | met |
 | sink_margin | at least 0.1 V | 0.180 V | slow_cold | extracted core | met |
@@ -108,8 +111,8 @@ with every node at zero, to operation; vce_max reads them in operation. The bias
 locm at vdd until the PTAT core's current comes up (commit c8e759e), so the quad's bases
 lift its emitters while its collectors follow vdd. Without the hold the quad read 1.76
 to 1.86 V through a 1 us ramp (commit 7e5aa17). The hold leaves the operating point as it
-was and moves the mismatch draws, and the single converter's rows with samples were not
-run again outside CI. Outside CI, `make startup_crossings` ran the start-up and a power
+was and moves the mismatch draws, so the rows with samples above read other samples
+than the earlier runs'. Outside CI, `make startup_crossings` ran the start-up and a power
 cycle (down in 1 us, off for 10 us, back in 1 us) at the crossings, where every npn13G2
 stayed at or below 1.26 V (`doc/crossings.rst`).
 
@@ -127,42 +130,42 @@ were met at every corner on the extracted layout.
 `signoff/bq_iq.toml` repeats the corners of the locked limits and keeps the
 specification's limit on every row that has a counterpart there. Image rejection,
 quadrature error and path balance have limits of the project's own. Every figure in the
-table below is from the schematic, in the whole `.ci/run` of commit 0297421 with the LO
-amplifiers and the followers' active pull-down, whose run time is given under the
-run-time table, except the rows that name commit c8e759e. That commit adds the locm
-hold to the shared bias, which leaves the operating point as it was but moves the
-mismatch draws of every device after it in the netlist, so the rows with samples that
-were run again on it (`signoff sim`, each row's bench at the three corners) are given
-from those runs. iq_chain's and iq_lo_isolation's samples, and the single converter's,
-were not run again outside CI. Every row is read against the wanted upper sideband, for which Q lags I
+table below is from the schematic, in the whole `.ci/run` of commit a7f1441 named above,
+whose run time is given under the run-time table. That commit's locm hold in the shared
+bias left the operating point as it was but moved the mismatch draws of every device
+after it in the netlist, so the rows with samples read other samples than the earlier
+runs' (0297421: image rejection 45.97 dB, quadrature error 0.888 degrees). Every row is read against the wanted upper sideband, for which Q lags I
 by 90 degrees at the IF (Q leads I at the quad bases), so a pair with I and Q crossed
 reads a phase error near 180 degrees and fails.
 
 | row | limit | worst figure | where | runs | status |
 |---|---|---|---|---|---|
-| iq_gain | at least 6 dB, lesser path | 9.13 dB | slow_cold, sample 2 | `iq_chain`, 3 corners × 2 samples | met |
-| iq_irr | at least 30 dB | 45.97 dB | slow_cold, sample 1 | same runs | met |
-| iq_offset | at most 8 mV, after done at 1 GHz | 1.00 mV | fast_hot, sample 1 | same runs | met |
-| iq_operating_offset | at most 8 mV, at 9.9 GHz | 4.40 mV | fast_hot, sample 1 | same runs | met |
+| iq_gain | at least 6 dB, lesser path | 9.09 dB | slow_cold, sample 1 | `iq_chain`, 3 corners × 2 samples | met |
+| iq_irr | at least 30 dB | 36.52 dB | slow_cold, sample 1 | same runs | met |
+| iq_offset | at most 8 mV, after done at 1 GHz | 1.26 mV | typical, sample 2 | same runs | met |
+| iq_operating_offset | at most 8 mV, at 9.9 GHz | 3.58 mV | fast_hot, sample 2 | same runs | met |
 | iq_cycles | at most 10 | 9 | slow_cold, sample 1 | same runs | met |
-| iq_vce_max | at most 1.5 V, in operation and through calibration | 1.159 V | fast_hot, sample 1 | same runs | met |
-| iq_vce_max_startup | at most 1.5 V, from t = 0 through ramps of 1 and 100 us to operation | 1.251 V | fast_hot, 1 us ramp | `iq_startup`, 3 corners × 2 ramps, commit c8e759e | met |
-| iq_supply | at most 16 mA | 15.49 mA (14.47 to 15.49) | typical, sample 8 | `iq_supply`, typical × 10 samples, commit c8e759e | met |
-| iq_supply_nominal | at most 16 mA | 14.75 mA | typical, no mismatch | `iq_supply`, commit c8e759e | met |
-| iq_quadrature | at most 1 degree, 7.9 to 12 GHz, through the LO amplifiers | 1.116 degrees (0.888 in the run of 0297421) | slow_cold, sample 9 | `iq_quadrature`, 3 corners × 10 samples, commit c8e759e | unmet, in `signoff/pending` |
-| iq_balance | at most 0.4 dB, 8 to 12 GHz | 0.308 dB | slow_cold, sample 10 | `iq_balance`, 3 corners × 10 samples, commit c8e759e | met |
+| iq_vce_max | at most 1.5 V, in operation, 9.9 GHz LO and 10 GHz RF | 1.152 V | fast_hot, sample 2 | same runs | met |
+| iq_vce_max_startup | at most 1.5 V, from t = 0 through ramps of 1 and 100 us to operation | 1.251 V | fast_hot, 1 us ramp | `iq_startup`, 3 corners × 2 ramps | met |
+| iq_supply | at most 16 mA | 15.49 mA (14.47 to 15.49) | typical, sample 8 | `iq_supply`, typical × 10 samples | met |
+| iq_supply_nominal | at most 16 mA | 14.75 mA | typical, no mismatch | `iq_supply` | met |
+| iq_quadrature | at most 1 degree, 7.9 to 12 GHz, through the LO amplifiers | 1.116 degrees | slow_cold, sample 9 | `iq_quadrature`, 3 corners × 10 samples | unmet, in `signoff/pending` |
+| iq_balance | at most 0.4 dB, 8 to 12 GHz | 0.308 dB | slow_cold, sample 10 | `iq_balance`, 3 corners × 10 samples | met |
 | iq_balance_phase | at most 1 degree, 8 to 12 GHz | 0.539 degrees | slow_cold, sample 2 | same runs | met |
-| iq_s11 | at most -9 dB, 8 to 12 GHz | -11.90 dB | slow_cold, sample 8 | `iq_match`, 3 corners × 10 samples, commit c8e759e | met |
-| iq_lo_isolation | at least 30 dB, LO at 8, 10 and 12 GHz | 97.30 dB | typical, 12 GHz, sample 1 | `iq_lo_isolation`, 3 corners × 3 LO × 2 samples | met |
+| iq_s11 | at most -9 dB, 8 to 12 GHz | -11.90 dB | slow_cold, sample 8 | `iq_match`, 3 corners × 10 samples | met |
+| iq_lo_isolation | at least 30 dB, LO at 8, 10 and 12 GHz | 98.18 dB | typical, 12 GHz, sample 2 | `iq_lo_isolation`, 3 corners × 3 LO × 2 samples | met |
 | iq_nf_dsb (stretch) | at most 14 dB, estimate from .noise with the LO frozen | 9.20 dB | fast_hot | `iq_noise`, 3 corners | met |
 
-iq_quadrature is unmet on the draws of commit c8e759e: 1.116 degrees at slow_cold (2 of
-10 samples above 1 degree) and 1.020 at typical. The nominal error did not move, and
+iq_quadrature is unmet on the draws of commit c8e759e and later: 1.116 degrees at
+slow_cold (2 of 10 samples above 1 degree) and 1.020 at typical, and the same samples
+bring the least image rejection down to 36.52 dB. The nominal error did not move, and
 the cells before the hold read up to 2.84 degrees over 30 samples of the same seeds at
 slow_cold, with 4 or 5 of 30 above 1 degree at every corner
 (`doc/records/iq_quadrature_30.txt`), so the LO amplifiers' spread misses the limit in
 about one sample in seven, which CI's first draws did not show. The row stands in
-`signoff/pending`, and `signoff/bq_iq.toml` ends `SIGNOFF OPEN` until it is mended.
+`signoff/pending`, with the two polyphase faults that it judges, which catch nothing
+while the row fails without them, so `signoff/bq_iq.toml` ends `SIGNOFF OPEN` until the
+row is mended.
 
 The two paths are matched by design: each CB unit is DC-isolated with its own coupling
 capacitor and sinks, and is two instances with their own 98 ohm strips; the PTAT core is
@@ -189,76 +192,66 @@ from 0 to -6 dBm of LO at slow_cold and 0.42 dB at typical, where the first IQ p
 pair's own area mismatch now sets most of the quadrature spread, 0.89 degree at worst on
 CI's samples at slow_cold (`doc/design_notes.rst`, LO amplifiers).
 
-All seven planted faults were caught: `tests/faults/coupling_cap_digit.patch` by s11
-(-1.56 dB), `tests/faults/lo_coupling_cap_digit.patch` by model_agreement (8.45 dB at
-fast_hot), `tests/faults/sar_keep_polarity.patch` by sar_bench (364 failures),
-`tests/faults/degeneration_strap.patch` by the core's LVS,
-`tests/faults/polyphase_wrong_phase.patch` by iq_quadrature (2.42 degrees at slow_cold,
-11 of its 30 samples above 1 degree, where the first polyphase read 4.18 degrees), and
-`tests/faults/polyphase_crossed_outputs.patch`, which crosses `loqp` and `loqn` at the
-polyphase's outputs, by iq_quadrature (179.7 to 180 degrees in all 30 samples). The
+Five of the seven planted faults were caught in the run of a7f1441:
+`tests/faults/coupling_cap_digit.patch` by s11 (-1.56 dB),
+`tests/faults/lo_coupling_cap_digit.patch` by model_agreement (8.45 dB at fast_hot),
+`tests/faults/sar_keep_polarity.patch` by sar_bench (364 failures) and
+`tests/faults/degeneration_strap.patch` by the core's LVS. The two polyphase faults,
+`tests/faults/polyphase_wrong_phase.patch` and
+`tests/faults/polyphase_crossed_outputs.patch` (which crosses `loqp` and `loqn` at the
+polyphase's outputs), could not be judged there, because iq_quadrature fails without
+them; both stand in `signoff/pending`. In the run of 0297421 iq_quadrature caught them
+at 2.42 degrees at slow_cold (11 of its 30 samples above 1 degree, where the first
+polyphase read 4.18 degrees) and at 179.7 to 180 degrees in all 30 samples. The
 records too long for CI are in `doc/records.rst`.
 
 ### Run time
 
-The whole `.ci/run` took 25 min 8 s of wall time on 8 cores, against an aim of 30
-minutes, with 154 minutes of CPU time in all. `make check` ran the three configurations
-one after the other while `make` ran beside them. The core-minutes below are printed by
-`make check` (`make minutes`) from each run folder's first and last file, and add up to
-163.1 in the three configurations, against a budget of 180. The IQ configuration took
-54.0 core-minutes against its budget of 50, a miss that stands in `signoff/pending`
-(iq_run_time) with its cause.
+The whole `.ci/run` of commit a7f1441 took 36 min 16 s of wall time on 8 cores, against
+an aim of 30 minutes, with 221.8 CPU minutes by `time`, and nothing else ran beside it.
+`make check` ran the three configurations one after the other while `make` ran beside
+them. The core-minutes below are printed by `make check` (`make minutes`) from each run
+folder's first and last file, and add up to 234.3 in the three configurations, against
+a budget of 180. The IQ configuration took 98.5 against its budget of 65. Both misses
+stand in `signoff/pending` (iq_run_time). The wall time of each configuration is the sum
+of its check times as `signoff run` printed them.
 
 | configuration or command | wall time | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|---|---|
-| `signoff/bq_core.toml` | under 1 min | DRC, LVS, extraction, core, layout fault | 7 | 0.2 | 0.1 |
-| `signoff/buckle_quad.toml` | 17.5 min | calibration | 18 | 44.0 | 2.9 |
-| | | model, with the model fault's reruns | 6 | 16.3 | 3.1 |
-| | | chain | 3 | 13.5 | 5.0 |
-| | | lo_leakage | 27 | 11.9 | 0.5 |
-| | | conversion | 3 | 6.9 | 2.5 |
-| | | faults (s11, model_agreement, sar_bench) | 3 | 6.2 | 5.1 |
-| | | noise | 3 | 4.5 | 1.7 |
-| | | sar_bench, sar_flow | 3 | 3.1 | 1.1 |
-| | | startup, bias_loop, sink_margin, input_match | 18 | 2.4 | 0.3 |
-| `signoff/bq_iq.toml` | 7.4 min | iq_chain | 6 | 34.6 | 6.5 |
-| | | iq_quadrature, with the two polyphase faults' 60 reruns | 90 | 11.1 | 0.3 |
-| | | iq_match | 30 | 3.0 | 0.2 |
-| | | iq_balance | 30 | 2.3 | 0.1 |
-| | | faults (polyphase_wrong_phase, polyphase_crossed_outputs) | 2 | 1.8 | 0.9 |
-| | | iq_supply | 11 | 1.2 | 0.1 |
-| `make` on its own clone | beside `make check` | chain at typical | 1 | 5.0 | 5.0 |
-| total | 25 min 8 s | | | 163.1 in the configurations | |
+| `signoff/bq_core.toml` | under 1 min | DRC, LVS, extraction, core, layout fault | 7 | 0.3 | 0.1 |
+| `signoff/buckle_quad.toml` | 22.1 min | calibration | 18 | 55.4 | 3.4 |
+| | | model, with the model fault's reruns | 6 | 20.4 | 3.5 |
+| | | chain | 3 | 16.4 | 6.1 |
+| | | lo_leakage | 27 | 14.7 | 0.6 |
+| | | conversion | 3 | 8.4 | 3.0 |
+| | | faults (s11, model_agreement, sar_bench) | 3 | 8.1 | 6.7 |
+| | | noise | 3 | 5.1 | 1.9 |
+| | | startup | 6 | 2.9 | 0.6 |
+| | | sar_bench, sar_flow | 3 | 3.3 | 1.3 |
+| | | bias_loop, input_match, sink_margin | 12 | 0.9 | 0.2 |
+| `signoff/bq_iq.toml` | 13.8 min | iq_chain | 6 | 58.6 | 12.1 |
+| | | iq_quadrature, with the two polyphase faults' 60 reruns | 90 | 18.7 | 0.3 |
+| | | iq_match | 30 | 5.0 | 0.2 |
+| | | iq_startup | 6 | 4.9 | 0.9 |
+| | | faults (polyphase_wrong_phase, polyphase_crossed_outputs) | 2 | 3.3 | 1.7 |
+| | | iq_balance | 30 | 3.1 | 0.2 |
+| | | iq_lo_isolation | 18 | 2.4 | 0.2 |
+| | | iq_supply | 11 | 1.5 | 0.2 |
+| | | iq_noise | 3 | 1.1 | 0.4 |
+| `make` on its own clone | beside `make check` | chain at typical | 1 | not read | |
+| total | 36 min 16 s | | | 234.3 in the configurations | |
 
-The IQ rows above are from a fifth whole `.ci/run`, on a clean clone of commit 0297421
-with the LO amplifiers and the followers' pull-down, which ended `SIGNOFF PASS` on all
-three configurations, passed `make` on its own clone and 313 of 313 tests, in 36 min 40 s
-with 215.3 CPU minutes by `time`. Beside it ran only three single-thread start-up checks
-of under a minute each. `make check` read 227.9 core-minutes: 0.3 in the core's
-configuration, 136.3 in the single converter's and 91.3 in the IQ configuration
-(iq_chain 58.1 for its six runs, the longest 13.0 minutes; iq_quadrature 17.7, iq_match
-4.3, iq_balance 3.2, faults 3.1, iq_lo_isolation 2.3, iq_supply 1.3, iq_noise 1.3). Both
-budgets, 180 in all and 65 for the IQ configuration, are missed, and the miss stands in
-`signoff/pending` (iq_run_time). A fourth whole run, on commit 96d4a22 with the LO
-amplifiers and class A followers on a machine loaded by a record, had read 280.9 and
-87.2. The table above is still that of commit a3febca. `iq_lo_isolation` was timed on
-one corner before it joined (1.0 core-minute for its six runs at slow_cold) and
-`iq_noise` likewise (0.5 core-minute at fast_hot).
-
-`iq_supply` was timed on one corner before it joined: 0.1 core-minute a run. `iq_startup` was timed at each corner before it joined (commit fc03789, beside other runs): 1.6 to 1.7 core-minutes a corner for its two ramps, 5.0 for its six runs, the longest 1.0 minute, and `startup` with the probes of every npn13G2 took 0.9 to 1.0 a corner. A run of
-the IQ configuration alone, on the same machine (`signoff run signoff/bq_iq.toml`, 7 min
-26 s), took 53.9 core-minutes. A second whole `.ci/run` on a clean clone of commit
-cce261d, which differs from a3febca in documents and `signoff/pending`, also ended
-`SIGNOFF PASS` on all three configurations, in 26 min 36 s with 169.2 core-minutes in the
-three configurations (57.6 in the IQ configuration, iq_chain 35.7 of them). A third,
-on a clean clone of commit d9e6cfd, which differs again in documents only, also ended
-`SIGNOFF PASS` on all three, in 28 min 47 s, but with 188.1 core-minutes (129.4 in the
-single converter's configuration, 58.5 in the IQ configuration), over the budget of 180;
-the same design and benches read 163.1 and 169.2 in the first two, so the run-folder
-figure moves by about a tenth with the machine's load. The whole run was not made on a
-2-core machine. At 168 to 193 core-minutes with the chain of `make` it would take about 84 to 97 minutes
-there plus the serial parts, inside CI's 120 minutes, and its longest runs (under 7
-minutes) do not bind.
+`iq_startup` was timed at each corner before it joined (commit fc03789, beside other
+runs): 1.6 to 1.7 core-minutes a corner for its two ramps, and `startup` with the probes
+of every npn13G2 took 0.9 to 1.0 a corner. Most of the rise over the earlier whole runs
+is the IQ chain with the LO amplifiers. The run of commit 0297421 read 227.9
+core-minutes in all and 91.3 in the IQ configuration, and the runs of a3febca, cce261d
+and d9e6cfd, before the LO amplifiers, read 163.1, 169.2 and 188.1 in all (54.0, 57.6 and
+58.5 in the IQ configuration), so the run-folder figure also moves by about a tenth with
+the machine's load. The whole run was not made on a 2-core machine. At about 240
+core-minutes with the chain of `make` it would take about 120 minutes there plus the
+serial parts, so it would reach or pass CI's 120 minutes; the longest run (12.1 minutes)
+does not bind.
 
 ## Ports of bq_downconverter
 
